@@ -1,0 +1,1 @@
+"""ARTLE filter measurements and simulation helpers."""

@@ -1,0 +1,299 @@
+"""ARTLE bench measurements."""
+
+import argparse
+import math
+import pathlib
+import sys
+
+import numpy as np
+
+STEP_TOLERANCE = 1e-6
+ALIGN_TOLERANCE = 1e-3
+MIN_SAMPLES_PER_PERIOD = 32
+MIN_CUTOFF_POINTS = 5
+PASSBAND_DROOP_DB = 0.1
+HALF_POWER_DB = 10.0 * math.log10(2.0)
+
+
+class MeasurementError(ValueError):
+    """A measurement that cannot be decided from its input."""
+
+
+def _vector(name, values):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"{name} is not numeric: {error}") from error
+    if array.ndim != 1:
+        raise MeasurementError(f"{name} must be one-dimensional, got shape {array.shape}")
+    bad = np.flatnonzero(~np.isfinite(array))
+    if bad.size:
+        raise MeasurementError(f"{name} has NaN or inf at index {bad[0]}")
+    return array
+
+
+def _pair(x_name, x_values, y_name, y_values):
+    x = _vector(x_name, x_values)
+    y = _vector(y_name, y_values)
+    if x.size != y.size:
+        raise MeasurementError(f"{x_name} has {x.size} points but {y_name} has {y.size}")
+    return x, y
+
+
+def _response(freq, magnitude, minimum):
+    freq, magnitude = _pair("frequency", freq, "magnitude", magnitude)
+    if freq.size < minimum:
+        raise MeasurementError(f"response has {freq.size} points, at least {minimum} are needed")
+    if freq[0] <= 0:
+        raise MeasurementError(f"frequency must be positive, first point is {freq[0]:g} Hz")
+    steps = np.diff(freq)
+    if np.any(steps <= 0):
+        index = int(np.flatnonzero(steps <= 0)[0]) + 1
+        raise MeasurementError(f"frequency is not strictly increasing at index {index} "
+                               f"({freq[index - 1]:g} Hz then {freq[index]:g} Hz)")
+    if np.any(magnitude <= 0):
+        index = int(np.flatnonzero(magnitude <= 0)[0])
+        raise MeasurementError(f"magnitude must be positive, index {index} is {magnitude[index]:g}")
+    return freq, magnitude
+
+
+def read_table(path, columns, min_rows=2):
+    """Read an ngspice wrdata file with exactly `columns` columns into a float array.
+
+    wrdata writes an x column before every vector (x re im for a complex one),
+    so `wrdata f.txt a b` gives 4 columns. Blank lines are ignored.
+    """
+    path = pathlib.Path(path)
+    if not isinstance(columns, int) or columns < 1:
+        raise MeasurementError(f"column count must be a positive integer, got {columns!r}")
+    try:
+        text = path.read_text()
+    except FileNotFoundError as error:
+        raise MeasurementError(f"{path}: no such file") from error
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"{path}: cannot be read ({error})") from error
+
+    rows = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != columns:
+            raise MeasurementError(f"{path}:{number}: {len(fields)} columns, expected {columns} "
+                                   f"(truncated or wrong vector list)")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError as error:
+            raise MeasurementError(f"{path}:{number}: non-numeric field ({error})") from error
+        if not all(math.isfinite(value) for value in row):
+            raise MeasurementError(f"{path}:{number}: NaN or inf value")
+        rows.append(row)
+
+    if not rows:
+        raise MeasurementError(f"{path}: empty file, no data rows")
+    if len(rows) < min_rows:
+        raise MeasurementError(f"{path}: {len(rows)} rows, at least {min_rows} are needed")
+    return np.array(rows, dtype=float)
+
+
+def cutoff_hz(freq, magnitude):
+    """Return the -3 dB frequency of a low-pass response from .ac data.
+
+    The reference is the magnitude at the lowest frequency. The first point
+    at or below reference/sqrt(2) and the point before it bracket the cutoff,
+    which is interpolated linearly in log frequency and dB.
+    """
+    freq, magnitude = _response(freq, magnitude, MIN_CUTOFF_POINTS)
+    gain = 20.0 * np.log10(magnitude)
+
+    # Check that the sweep starts in the passband
+    first_decade = freq <= 10.0 * freq[0]
+    droop = gain[first_decade].max() - gain[0]
+    if droop > PASSBAND_DROOP_DB:
+        raise MeasurementError(f"the first point is {droop:.3f} dB below the maximum of the first "
+                               f"decade, so the sweep did not start in the passband")
+
+    # Find the first crossing
+    target = gain[0] - HALF_POWER_DB
+    below = np.flatnonzero(gain <= target)
+    if below.size == 0:
+        raise MeasurementError(f"the response never falls 3 dB (lowest {gain.min() - gain[0]:.3f} dB "
+                               f"at {freq[np.argmin(gain)]:g} Hz)")
+    index = int(below[0])
+
+    # Interpolate in log frequency and dB
+    log_freq = np.log10(freq)
+    fraction = (gain[index - 1] - target) / (gain[index - 1] - gain[index])
+    return float(10.0 ** (log_freq[index - 1] + fraction * (log_freq[index] - log_freq[index - 1])))
+
+
+def gain_db(freq, magnitude, at_hz):
+    """Return the gain in dB at `at_hz`, interpolated linearly in log frequency."""
+    freq, magnitude = _response(freq, magnitude, 2)
+    at_hz = float(at_hz)
+    if not math.isfinite(at_hz) or at_hz < freq[0] or at_hz > freq[-1]:
+        raise MeasurementError(f"{at_hz:g} Hz is outside the sweep ({freq[0]:g} to {freq[-1]:g} Hz)")
+    return float(np.interp(math.log10(at_hz), np.log10(freq), 20.0 * np.log10(magnitude)))
+
+
+def thd(time, signal, frequency, periods, harmonics=10):
+    """Return the total harmonic distortion (a ratio) of a sine record.
+
+    The last `periods` whole periods of `frequency` are analysed. The record
+    must be uniform in time (steps equal within 1e-6 relative) and hold an
+    integer number of samples per period (within 1e-3), at least 32. A record
+    that is uniform but not aligned is refused rather than resampled, because
+    linear resampling adds its own harmonics. Benches should therefore
+    `linearize` with a step of 1/(frequency*N) and `set numdgt=15` before
+    wrdata, since the default 9 printed digits round the time column by more
+    than the step tolerance.
+    """
+    time, signal = _pair("time", time, "signal", signal)
+    frequency = float(frequency)
+    if not math.isfinite(frequency) or frequency <= 0:
+        raise MeasurementError(f"frequency must be positive, got {frequency:g}")
+    if isinstance(periods, bool) or not isinstance(periods, (int, np.integer)) or periods < 1:
+        raise MeasurementError(f"periods must be a positive integer, got {periods!r}")
+    if isinstance(harmonics, bool) or not isinstance(harmonics, (int, np.integer)) or harmonics < 2:
+        raise MeasurementError(f"harmonics must be an integer of at least 2, got {harmonics!r}")
+    periods = int(periods)
+    harmonics = int(harmonics)
+    if time.size < 2:
+        raise MeasurementError(f"record has {time.size} samples")
+
+    # Check uniform sampling
+    steps = np.diff(time)
+    step = (time[-1] - time[0]) / (time.size - 1)
+    if step <= 0:
+        raise MeasurementError("time does not increase")
+    deviation = np.abs(steps - step).max() / step
+    if deviation > STEP_TOLERANCE:
+        index = int(np.argmax(np.abs(steps - step))) + 1
+        raise MeasurementError(f"time is not uniform: step at index {index} deviates by "
+                               f"{deviation:.2e} relative (limit {STEP_TOLERANCE:g}), run linearize")
+
+    # Check samples per period
+    per_period = 1.0 / (frequency * step)
+    samples = round(per_period)
+    if abs(per_period - samples) > ALIGN_TOLERANCE:
+        raise MeasurementError(f"{per_period:.6f} samples per period is not an integer, "
+                               f"linearize with a step of 1/(frequency*N)")
+    if samples < MIN_SAMPLES_PER_PERIOD:
+        raise MeasurementError(f"{samples} samples per period, at least {MIN_SAMPLES_PER_PERIOD} "
+                               f"are needed")
+    length = samples * periods
+    if length > time.size:
+        raise MeasurementError(f"record is shorter than {periods} periods ({time.size} samples, "
+                               f"{length} needed)")
+    top = harmonics * periods
+    if 2 * top >= length:
+        raise MeasurementError(f"harmonic {harmonics} lies at or above the Nyquist frequency "
+                               f"with {samples} samples per period")
+
+    # Transform the last whole periods
+    window = signal[-length:]
+    spectrum = np.abs(np.fft.rfft(window - window.mean()))
+    lines = spectrum[1:]
+    fundamental = spectrum[periods]
+    if fundamental <= 0 or int(np.argmax(lines)) + 1 != periods:
+        strongest = int(np.argmax(lines)) + 1
+        raise MeasurementError(f"the fundamental is not the largest line (bin {strongest} at "
+                               f"{strongest * frequency / periods:g} Hz is larger)")
+    distortion = spectrum[periods * np.arange(2, harmonics + 1)]
+    return float(math.sqrt(float(np.sum(distortion ** 2))) / fundamental)
+
+
+def amplitude_at_thd(amplitudes, thd_values, limit=0.01):
+    """Return the amplitude where THD first rises through `limit`.
+
+    Points are sorted by amplitude, and log(THD) is interpolated linearly in
+    amplitude between the last point below the limit and the first at or above it.
+    """
+    amplitude, distortion = _pair("amplitudes", amplitudes, "THD values", thd_values)
+    limit = float(limit)
+    if not math.isfinite(limit) or limit <= 0:
+        raise MeasurementError(f"THD limit must be positive, got {limit:g}")
+    if amplitude.size < 2:
+        raise MeasurementError(f"{amplitude.size} points, at least 2 are needed")
+    if np.any(distortion <= 0):
+        raise MeasurementError("THD values must be positive")
+
+    # Sort by amplitude, keeping pairs
+    order = np.argsort(amplitude, kind="stable")
+    amplitude = amplitude[order]
+    distortion = distortion[order]
+    repeated = np.flatnonzero(np.diff(amplitude) == 0)
+    if repeated.size:
+        raise MeasurementError(f"amplitude {amplitude[repeated[0]]:g} appears more than once")
+
+    # Find the first crossing
+    if distortion[0] >= limit:
+        raise MeasurementError(f"THD is already {distortion[0]:g} at the smallest amplitude "
+                               f"{amplitude[0]:g}, at or above the limit {limit:g}, so the "
+                               f"crossing is undecided")
+    above = np.flatnonzero(distortion >= limit)
+    if above.size == 0:
+        raise MeasurementError(f"THD never reaches {limit:g} (largest {distortion.max():g} up to "
+                               f"amplitude {amplitude[-1]:g}), so the crossing is undecided")
+    index = int(above[0])
+
+    # Interpolate log THD in amplitude
+    low, high = math.log(distortion[index - 1]), math.log(distortion[index])
+    fraction = (math.log(limit) - low) / (high - low)
+    return float(amplitude[index - 1] + fraction * (amplitude[index] - amplitude[index - 1]))
+
+
+def worst(values, sense):
+    """Return (name, value) of the worst entry of a name->value dict.
+
+    sense "max" takes the largest value, "min" the smallest and "abs" the
+    largest magnitude (returned with its sign).
+    """
+    keys = {"max": lambda value: value, "min": lambda value: -value, "abs": abs}
+    if sense not in keys:
+        raise MeasurementError(f"sense must be 'max', 'min' or 'abs', got {sense!r}")
+    if not values:
+        raise MeasurementError("no values to choose the worst from")
+    checked = {}
+    for name, value in values.items():
+        try:
+            number = float(value)
+        except (TypeError, ValueError) as error:
+            raise MeasurementError(f"{name}: {value!r} is not a number") from error
+        if not math.isfinite(number):
+            raise MeasurementError(f"{name}: value is {number}")
+        checked[name] = number
+    name = max(checked, key=lambda item: keys[sense](checked[item]))
+    return name, checked[name]
+
+
+def _main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m artle.measure",
+                                     description="Measure ngspice wrdata output.")
+    commands = parser.add_subparsers(dest="command", required=True)
+    cutoff = commands.add_parser("cutoff", help="-3 dB frequency of `wrdata FILE v(out)` after .ac")
+    cutoff.add_argument("file")
+    distortion = commands.add_parser("thd", help="THD of `wrdata FILE v(out)` after linearize")
+    distortion.add_argument("frequency", type=float)
+    distortion.add_argument("periods", type=int)
+    distortion.add_argument("files", nargs="+")
+    arguments = parser.parse_args(argv)
+
+    try:
+        if arguments.command == "cutoff":
+            table = read_table(arguments.file, 3, min_rows=MIN_CUTOFF_POINTS)
+            magnitude = np.hypot(table[:, 1], table[:, 2])
+            print(f"fc_hz = {cutoff_hz(table[:, 0], magnitude):.6g}")
+        else:
+            for file in arguments.files:
+                table = read_table(file, 2)
+                value = thd(table[:, 0], table[:, 1], arguments.frequency, arguments.periods)
+                print(f"thd = {value:.6g}")
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(_main())

@@ -1,0 +1,28 @@
+* ARTLE function bench
+.include spice/artle.spice
+.include benches/fixture.spice
+.include benches/settings.spice
+.option gmin=1e-15 abstol=1e-15 reltol=1e-4
+
+* Supply ramp, rippled source and filter at the 1 Hz setting
+Vsupply vdd 0 dc {vdd} pwl(0 0 1m {vdd})
+Vsource source 0 dc 0.45 ac 1 sin(0.45 0.05 10)
+Xfixture vdd 0 source vin vout ibias artle_fixture
+Xcodes vdd 0 c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 sel artle_codes coarse={coarse_1hz} fine={fine_1hz} select={select_1hz}
+Xfilter vdd 0 vin vout ibias c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 sel artle
+
+.control
+set num_threads=1
+set numdgt=15
+
+* Cutoff at this corner
+op
+ac dec 20 1m 1k
+wrdata function_ac.txt vm(vout)
+
+* Power-up with every node at zero
+tran 1m 4 0 2m uic
+linearize v(vin) v(vout)
+wrdata function_tran.txt v(vin) v(vout)
+.endc
+.end

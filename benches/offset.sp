@@ -1,0 +1,42 @@
+* ARTLE offset bench
+.include spice/artle.spice
+.include benches/fixture.spice
+.include benches/settings.spice
+.option gmin=1e-15 abstol=1e-15 reltol=1e-4
+
+* Settings for the control loop
+.csparam coarse_1khz={coarse_1khz}
+.csparam fine_1khz={fine_1khz}
+.csparam select_1khz={select_1khz}
+
+* Supply, source and filter
+.param coarse={coarse_1hz} fine={fine_1hz} select={select_1hz}
+Vsupply vdd 0 {vdd}
+Vsource source 0 dc 0.4 ac 1
+Xfixture vdd 0 source vin vout ibias artle_fixture
+Xcodes vdd 0 c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 sel artle_codes coarse={coarse} fine={fine} select={select}
+Xfilter vdd 0 vin vout ibias c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 sel artle
+
+.control
+set num_threads=1
+set numdgt=15
+
+* 1 Hz setting, 50 pF
+op
+let vos = 1000*(v(vout)-v(vin))
+echo "vos_1hz_mv = $&vos"
+ac dec 20 1m 1k
+wrdata offset_1hz.txt vm(vout)
+
+* 1 kHz setting, 5 pF
+alterparam coarse=$&coarse_1khz
+alterparam fine=$&fine_1khz
+alterparam select=$&select_1khz
+reset
+op
+let vos = 1000*(v(vout)-v(vin))
+echo "vos_1khz_mv = $&vos"
+ac dec 20 1 10meg
+wrdata offset_1khz.txt vm(vout)
+.endc
+.end
