@@ -2,7 +2,8 @@
 .include spice/artle.spice
 .include benches/fixture.spice
 .include benches/settings.spice
-.option gmin=1e-15 abstol=1e-15 reltol=1e-4
+* Integrate with gear, because trapezoidal steps stall just after the supply ramp at ss_cold
+.option gmin=1e-15 abstol=1e-15 reltol=1e-4 method=gear
 
 * Supply ramp, rippled source and filter at the 1 Hz setting
 Vsupply vdd 0 dc {vdd} pwl(0 0 1m {vdd})
@@ -15,8 +16,10 @@ Xfilter vdd 0 vin vout ibias c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 sel artle
 set num_threads=1
 set numdgt=15
 
-* Cutoff at this corner
+* Cutoff and sink diode at this corner
 op
+echo "sink_gate_v = $&v(xfilter.xcore.xota.sn)"
+echo "sink_diode_vds_v = $&v(xfilter.xcore.xota.sx)"
 ac dec 20 1m 1k
 wrdata function_ac.txt vm(vout)
 

@@ -35,21 +35,29 @@ def cutoff(name):
     return measure.cutoff_hz(*response(name))
 
 
-def number(name):
+def numbers(name, count):
+    """Read exactly `count` finite numbers from a file that ngspice wrote."""
     path = folder() / name
     try:
-        text = path.read_text().split()
+        fields = path.read_text().split()
     except OSError as error:
         raise measure.MeasurementError(f"{path}: cannot be read ({error})") from error
-    if len(text) != 1:
-        raise measure.MeasurementError(f"{path}: expected one number, found {len(text)} fields")
-    try:
-        value = float(text[0])
-    except ValueError as error:
-        raise measure.MeasurementError(f"{path}: not a number ({text[0]!r})") from error
-    if not math.isfinite(value):
-        raise measure.MeasurementError(f"{path}: {value} is not finite")
-    return value
+    if len(fields) != count:
+        raise measure.MeasurementError(f"{path}: expected {count} numbers, found {len(fields)} fields")
+    values = []
+    for field in fields:
+        try:
+            value = float(field)
+        except ValueError as error:
+            raise measure.MeasurementError(f"{path}: not a number ({field!r})") from error
+        if not math.isfinite(value):
+            raise measure.MeasurementError(f"{path}: {value} is not finite")
+        values.append(value)
+    return values
+
+
+def number(name):
+    return numbers(name, 1)[0]
 
 
 def say(name, value):
@@ -77,7 +85,19 @@ def amplitude(time, signal, frequency):
     return float(2 * abs(np.trapezoid(signal * phasor, time)) / (time[-1] - time[0]))
 
 
+def taps(name):
+    """DAC outputs after .op, which must lie between the rails."""
+    supply = os.environ.get("SIGNOFF_VDD")
+    if not supply:
+        raise measure.MeasurementError("SIGNOFF_VDD is not set")
+    for value in numbers(name, 4):
+        if not 0 < value < float(supply):
+            raise measure.MeasurementError(f"{name}: tap at {value:g} V lies outside the supply, a false .op")
+
+
 def reach():
+    taps("reach_taps_low.txt")
+    taps("reach_taps_high.txt")
     say("fc_min_hz", cutoff("reach_low.txt"))
     say("fc_max_hz", cutoff("reach_high.txt"))
 

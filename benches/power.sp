@@ -37,12 +37,13 @@ foreach code 0 1 2 3
   reset
   op
   ac dec 20 10m 10meg
-  wrdata power_ac_$code.txt vm(vout)
+  wrdata power_ac_{$code}.txt vm(vout)
   tran 10u 2m
   meas tran current avg i(Vmeter) from=0 to=2m
-  let power = 1e6*current*v(vdd)
+  meas tran supply avg v(vdd) from=0 to=2m
+  let power = 1e6*current*supply
   echo "p_uw_$code = $&power"
-  echo "$&power" > power_$code.txt
+  echo "$&power" > power_{$code}.txt
 end
 .endc
 .end

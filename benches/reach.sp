@@ -18,7 +18,10 @@ set numdgt=15
 * Lowest setting, 50 pF, coarse and fine codes 0
 op
 echo "vout_low_v = $&v(vout)"
-ac dec 20 10m 1k
+echo "vkeep_low_v = $&v(xfilter.xcore.vkeep)"
+echo "vdump_low_v = $&v(xfilter.xcore.vdump)"
+echo "$&v(xfilter.xcore.vkeep) $&v(xfilter.xcore.vdump) $&v(xfilter.xcore.vcasp) $&v(xfilter.xcore.vt2)" > reach_taps_low.txt
+ac dec 20 10m 1meg
 wrdata reach_low.txt vm(vout)
 
 * Highest setting, 5 pF, coarse 63 and fine 31
@@ -28,6 +31,9 @@ alterparam select=0
 reset
 op
 echo "vout_high_v = $&v(vout)"
+echo "vkeep_high_v = $&v(xfilter.xcore.vkeep)"
+echo "vdump_high_v = $&v(xfilter.xcore.vdump)"
+echo "$&v(xfilter.xcore.vkeep) $&v(xfilter.xcore.vdump) $&v(xfilter.xcore.vcasp) $&v(xfilter.xcore.vt2)" > reach_taps_high.txt
 ac dec 20 100 10meg
 wrdata reach_high.txt vm(vout)
 .endc

@@ -2,7 +2,8 @@
 .include spice/artle.spice
 .include benches/fixture.spice
 .include benches/settings.spice
-.option gmin=1e-15 abstol=1e-15 reltol=1e-4
+* Integrate with gear, because trapezoidal steps stall just after the supply ramp at ss_cold
+.option gmin=1e-15 abstol=1e-15 reltol=1e-4 method=gear
 
 * Supply ramp, full-wave rectified source and filter at the 1 Hz setting
 Vsupply vdd 0 dc {vdd} pwl(0 0 1m {vdd})

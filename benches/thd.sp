@@ -47,7 +47,7 @@ foreach vpp 0.2 0.4 0.6 0.8 1.0 1.2 1.6
   reset
   tran $stepvalue $stopvalue 0 $stepvalue
   linearize v(vout)
-  wrdata thd_$vpp.txt v(vout)
+  wrdata thd_{$vpp}.txt v(vout)
 end
 .endc
 .end

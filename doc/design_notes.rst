@@ -1,0 +1,71 @@
+Design notes
+============
+
+Each entry below is a failure met while building the first cut of ARTLE, with its cause
+and the fix that the netlists now carry. Figures are at tt unless a corner is named.
+
+Phase margin of 50 degrees with weak-inversion mirrors
+------------------------------------------------------
+
+The first OTA ran its NMOS and PMOS mirrors in weak inversion at gm/ID near 20. Sized for
+offset, their gate areas put the mirror poles close to the loop's crossover at the highest
+cutoff, and the stability bench read about 50 degrees against the specification's 60.
+The mirrors now run at gm/ID 10 (W/L 1/32 for the NMOS stacks, 6/48 for the PMOS stacks),
+which moves the poles out by the ratio of gm to gate capacitance. The stability bench reads
+69.5 degrees (``signoff sim signoff/artle.toml stability --corner tt``).
+
+Steering pair in moderate inversion
+-----------------------------------
+
+The first steering pair had a smaller W/L and ran in moderate inversion, where the share
+no longer follows Vgc exponentially, so the coarse DAC's even voltage steps no longer gave
+even ratio steps in the cutoff. The pair is now W/L 67 (200/3 um), which keeps it in weak
+inversion at 150 nA.
+
+Slow benches from a coarse string of 456 pieces
+------------------------------------------------
+
+The first coarse DAC drew its whole res_xhigh_po string as 456 equal pieces, and each
+bench took about 40 s at tt. Only the tapped section needs one piece per tap pitch. The
+generator now draws each untapped section (above the taps, between tap 0 and vcasp, below
+vcasp) as one long piece, which leaves 125 pieces, and the reach bench takes about 10 s.
+The long pieces are sized through the model's own end and body terms, so the taps stay on
+their grid.
+
+False operating point in the fine DAC
+-------------------------------------
+
+With the fine string in res_xhigh_po, ``.op`` settled at a point with string nodes near
+35 V, because that resistor's voltage term lets the solver find a second solution. The
+fine string is now res_high_po (w = 0.35 um), which has no voltage term, and the reach
+bench checks after each ``.op`` that every DAC output lies between the rails.
+
+Offset of 4.1 mV at a degeneration of 4
+---------------------------------------
+
+With D near 4, the mirror, steering and sink errors reach the input multiplied by D, and
+the offset bench gave 4.1 mV sigma against the specification's 3 mV. The degeneration
+resistor was cut to 1.1 Mohm (D = 2.8 at 3.3 uS), and the offset bench now gives 2.12 mV
+at the 1 Hz setting and 2.07 mV at the 1 kHz setting over 30 samples.
+
+DC error from asymmetric ripple
+-------------------------------
+
+A lock-in demodulator delivers a full-wave rectified sine, not a symmetric one. Above the
+cutoff the OTA sees the whole ripple, and a pair that saturates at a small input turns the
+ripple's asymmetry into a DC shift at the output. At D = 1.4 the estimate for a rectified
+sine over 0.2 to 0.6 V is about 17 mV, against the 5 mV of the function row. At D = 2.8
+the pair stays linear over a wider input, and the rectified bench, which is a project row
+held to the same 5 mV, reads 1.24 mV at tt (``make``) and at most 1.04 mV at the other
+corners (``make corners``). This is why D is 2.8 and not 1.3 to 1.5. The larger D multiplies the mirror, steering and sink errors at the input, and
+the offset rows still hold at about 2.1 mV.
+
+Power-up transient stalls at ss_cold
+------------------------------------
+
+At ss_cold the function bench stopped 0.17 ms after the end of the 1 ms supply ramp with
+"Timestep too small", under the start-up file that ``signoff`` writes for SKY130. The same
+deck ran to the end outside it, so the failure was numerical and not the circuit's. The
+function and rectified benches now integrate with gear, and both run to 4 s at every
+locked corner (``signoff sim signoff/artle.toml function rectified --corner
+tt,ss_cold,ss_hot,ff_hot``).

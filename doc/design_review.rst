@@ -1,0 +1,123 @@
+Design review
+=============
+
+The ARTLE plan was reviewed before design work began by reviewers who had no part in it.
+Each finding below came with a failing case worked by hand from the kit's model files. The
+table gives the fix that the netlists carry, or the reason for none, and the test or run
+that covers it. A run named here is recorded under ``runs/`` or is a row of
+``signoff run signoff/artle.toml``, which CI makes at the four locked corners (tt, ss_cold,
+ss_hot, ff_hot). Where a part of a test has not run yet, the last column says so.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 28 28 32
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and what has not run yet
+   * - R1
+     - high
+     - With vt1 a fixed tap of a string from vdd, the knee of the copy curve moves with
+       supply, process and temperature. A span sized for tt puts the mirror's bottom device
+       in triode at ss_cold. A span sized for every corner gives 17 % steps at tt.
+     - vt1 comes from a replica of the NMOS mirror stack in the bias block at the core
+       current, and the fine string hangs below vt1 on a current copied from ibias, so each
+       step is a current times a resistance. Code 31 connects vt2 to vt1.
+     - Fine range at coarse 21 at tt: 2.62 times (50 pF) and 2.67 times (5 pF), largest
+       step 3.5 % (``runs/codemap/summary.txt``). The same range at ss_cold and ff_hot is
+       in ``runs/codemap/fine_range_ss_cold.txt`` and ``fine_range_ff_hot.txt``. The gain
+       and function benches run at ss_cold with the typical settings in CI. Not run yet:
+       the crossing at ff, 70 C, 1.7 V, and a printout of the bottom devices' Vds.
+   * - R2
+     - high
+     - At deep steering the two keep halves drain into different voltages (vout and the
+       sink diode), so the output settles about 19 mV below the input at the 1 Hz setting.
+     - A PMOS cascode on vcasp under each keep half, and a cascoded sink mirror (a stacked
+       diode on top of the long mirror).
+     - DC sweep of vin from 0.2 to 0.6 V at the 1 Hz setting and at code 0, at tt, ss_cold
+       and ff_hot (``runs/r2/summary.txt``). At the 1 Hz setting vout − vin stays within
+       −0.97 to +0.77 mV. At code 0 it reaches +5.0 mV at tt and −4.4 mV at ff_hot at the
+       ends of the range, where the kept current and the loop gain are lowest. Code 0 is
+       below every setting that the rows use. The function bench runs at every corner in CI.
+   * - R3
+     - medium
+     - A small sink mirror cannot carry the 25 pA of the 1 Hz setting at ff_hot, because
+       its leakage at Vgs = 0 is of the same order, and its area alone gives about 4 mV of
+       offset sigma.
+     - The sink mirror is four 3.2/16 um devices in series (W/L 0.05, 205 um²) under a
+       stacked-diode cascode. Benches at the 1 Hz setting set gmin and abstol to 1e-15.
+     - The function bench prints the sink diode's Vds at every corner: 95 mV at ff_hot
+       (3.2 UT at 70 C), 77 mV at ss_cold. The offset bench runs both settings with 30
+       samples. Not run yet: the crossing at ff, 70 C, 1.7 V.
+   * - R4
+     - medium
+     - With the output cascode in triode the cutoff follows the incremental copy factor,
+       about the square of the DC ratio. A model fitted from DC ratios is 44 % off at low
+       fine codes.
+     - The model will take the incremental copy factor from small-signal runs.
+     - Not run yet. The model and its model_fc row are not built.
+   * - R5
+     - medium
+     - The plan's offset budget used less mismatch than the kit has, so the 1.5 mV stretch
+       row cannot hold with 140 um² devices.
+     - The offset bench with the kit's mismatch models replaces the hand budget. The
+       binding 3 mV rows hold. The stretch rows are printed as missed and gate nothing.
+     - Offset bench, 30 samples at tt: 2.16 mV at the 1 Hz setting and 2.13 mV at the
+       1 kHz setting (``runs/typical/results_tt.csv``). Not run yet: the breakdown by
+       contributor.
+   * - R6
+     - medium
+     - Offset-sized PMOS mirrors put a pole near the loop's crossover at the highest
+       cutoff, so a 75 degree margin cannot hold.
+     - The target is 65 degrees before extraction. The mirrors run at gm/ID 10, which
+       moves their poles out (see the design notes).
+     - Stability bench at every corner: 69.5 degrees at tt and 64.6 degrees at ff_hot, the
+       lowest (``runs/typical`` and ``runs/corners``). ff_hot is 0.4 degrees under the
+       65 degree target and 4.6 above the specification's 60. Not run yet: the extracted
+       core.
+   * - R7
+     - medium
+     - A long input pair leaves the tail 50 to 150 mV at vin = 0.6 V and 1.7 V, so the tail
+       sags at the positive peak of the THD test.
+     - The input devices are 140/1 um, short and wide.
+     - The DC sweep records the tail's Vsd at vin = 0.6 V: 0.21 V at ss_cold, 1.7 V, which
+       is 8.9 UT (``runs/r2/summary.txt``). The thd bench runs at ss_cold in CI.
+   * - R8
+     - low
+     - An undegenerated pair reaches 1 % THD near 0.6 Vpp, which leaves the 0.4 Vpp row
+       half the margin claimed.
+     - The pair is degenerated, but by D = 2.8 and not the 1.3 to 1.5 of the plan. R11
+       gives the reason. The core runs at 150 nA a side.
+     - The thd bench sweeps 0.2 to 1.6 Vpp and prints the 1 % point and the dynamic range
+       at every corner in CI: 0.73 Vpp and 78.2 dB at tt. The reach bench gives 16.2 kHz
+       at ss_hot against the 15 kHz target.
+   * - R9
+     - low
+     - The coarse and fine step targets contradicted each other.
+     - The fine range covers one coarse step with margin, and each step is kept small.
+     - Code map at tt (``runs/codemap/summary.txt``): largest coarse step 20.2 % (budget
+       40 %), largest fine step 3.5 % (budget 5 %), fine range 2.6 times at coarse 21
+       (budget 1.6 times). The fine range at ss_cold is in
+       ``runs/codemap/fine_range_ss_cold.txt``.
+   * - R10
+     - low
+     - The plan's CPU estimate for a whole CI run did not add up.
+     - The function bench runs 4 s, and each bench is timed.
+     - Bench times at tt are in ``runs/typical/bench_times_tt.csv``. The whole run's times
+       of each configuration are in ``runs/timing/``.
+   * - R11
+     - high
+     - A lock-in demodulator delivers a full-wave rectified sine. At D = 1.4 the pair
+       saturates on the ripple's peaks above the cutoff and turns the ripple's asymmetry
+       into a DC shift of about 17 mV for a rectified sine over 0.2 to 0.6 V at the 1 Hz
+       setting, against the 5 mV of the function row.
+     - D = 2.8, which keeps the pair linear over the whole ripple. The offset rows still
+       hold with the larger D (R5).
+     - The rectified bench (project row function_rectified, held to ±5 mV) at every
+       corner: 1.24 mV at tt, 1.04 mV at ss_cold, 0.39 mV at ss_hot, 0.78 mV at ff_hot
+       (``signoff sim signoff/artle.toml rectified``).

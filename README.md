@@ -1,0 +1,147 @@
+# ARTLE
+
+ARTLE is a tunable first-order Gm-C low-pass filter on SKY130 (sky130A). It extracts the DC
+result of a lock-in readout in an electrochemical gas-sensor chip. Its cutoff is set by pins
+from about 0.1 Hz to about 20 kHz, on one 1.7 to 1.9 V supply, at about 4 uW.
+
+A degenerated OTA in unity feedback charges a switched MIM load. The OTA's core bias is
+fixed at every code, so offset, swing and noise stay those of a normally biased OTA at the
+lowest cutoffs. Two controls set what share of the core current reaches the load:
+
+- coarse tuning splits each PMOS output mirror into a kept and a dumped half, steered by
+  Vgc from a 6-bit string DAC, which gives about 20 % of cutoff a code;
+- fine tuning pushes the cascodes of the NMOS mirrors into triode by Vt2 against Vt1, from
+  a 5-bit string DAC hung below a replica of the mirror stack, which gives about 3 % a code.
+
+The cutoff is fc = a · s · Gm / (2π · C), where Gm is the core transconductance, a the
+incremental copy factor of the NMOS mirrors, s the kept share and C the bank (5 or 50 pF)
+plus the 2 pF sampling load of the next stage's ADC.
+
+## Block diagram
+
+```
+                        ibias (50 nA drawn from the pin)
+                          |
+                    +------------+  vbp, vt1, fine string bias
+                    | artle_bias |-------------------------+
+                    +------------+                         |
+ coarse[5:0] --> +------------------+  vkeep, vdump, vcasp |
+                 | artle_coarse_dac |----------------+     |
+                 +------------------+                |     |
+ fine[4:0] ----> +------------------+  vt2 below vt1 |     |
+                 | artle_fine_dac   |----------+     |     |
+                 +------------------+          v     v     v
+ vin (10 kohm source) --------------------> inp +-----------+
+                                       +--> inn | artle_ota |out--+--> vout (2 pF ADC load)
+                                       |        +-----------+     |
+                                       +--------------------------+
+ csel ------------------------------------> artle_cap_bank (5 pF, plus 45 pF by a transmission gate) on vout
+```
+
+Each block is one hand-written subcircuit in `spice/`, sized from the gm/ID tables in
+`runs/gmid/`. The two DAC netlists are typed out by `tools/make_dacs.py`, which is committed
+beside them. `doc/design_review.rst` keeps the review findings and the runs that cover them,
+and `doc/design_notes.rst` keeps the failures met while designing.
+
+## Results
+
+Every figure below comes from the schematic netlists, every device a kit transistor,
+resistor or capacitor with its junction areas and estimated wire loads. The tt column is
+the run of `make` (`runs/typical/results_tt.csv`). The corner columns are the runs of
+`make corners` (`runs/corners/results_CORNER.csv`), which run each bench by
+`signoff sim --corner` with the settings chosen at tt. Offset rows use 30 mismatch samples.
+
+| Row | Specification | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| Lowest cutoff, 50 pF, codes 0 (fc_min_50p) | at most 1 Hz | 0.127 Hz | 0.103 Hz | 0.359 Hz | 0.227 Hz |
+| Highest cutoff, 5 pF, codes 63 and 31 (fc_max_5p) | at least 10 kHz | 20.4 kHz | 16.2 kHz | 16.2 kHz | 26.1 kHz |
+| Gain error, 1 Hz setting (gain_1hz) | within ±0.5 dB | −0.016 dB | −0.011 dB | −0.010 dB | −0.025 dB |
+| Gain error, 50 Hz setting (gain_50hz) | within ±0.5 dB | −0.006 dB | −0.007 dB | −0.006 dB | −0.006 dB |
+| Gain error, 1 kHz setting (gain_1khz) | within ±0.5 dB | −0.006 dB | −0.007 dB | −0.006 dB | −0.005 dB |
+| Offset sigma, 1 Hz setting (offset_1hz) | at most 3 mV | 2.16 mV | 2.38 mV | 2.36 mV | 2.13 mV |
+| Offset sigma, 1 kHz setting (offset_1khz) | at most 3 mV | 2.13 mV | 2.35 mV | 2.23 mV | 1.92 mV |
+| 1 % THD input, 50 Hz setting (thd_50hz) | at least 0.4 Vpp | 0.73 Vpp | 0.74 Vpp | 0.71 Vpp | 0.72 Vpp |
+| Noise, 10 mHz to 10 kHz, 50 Hz setting (noise_50hz) | at most 200 uVrms | 32.1 uVrms | 32.4 uVrms | 34.6 uVrms | 33.0 uVrms |
+| Supply power, worst code (power) | at most 10 uW | 4.06 uW | 3.50 uW | 3.52 uW | 4.78 uW |
+| Ripple attenuation at 10 Hz, 1 Hz setting (function_tt) | at least 17 dB | 20.3 dB | 19.0 dB | 13.5 dB | 18.7 dB |
+| DC error after power-up, 1 Hz setting (function) | within ±5 mV | −0.09 mV | −0.08 mV | −0.42 mV | −0.78 mV |
+| DC error, rectified ripple, 1 Hz setting (function_rectified) | within ±5 mV | 1.24 mV | 1.04 mV | 0.39 mV | 0.78 mV |
+| Loop phase margin, highest cutoff (stability) | at least 60 deg | 69.5 deg | 72.6 deg | 71.4 deg | 64.6 deg |
+| Dynamic range, 50 Hz setting (dr_50hz, stretch) | at least 70 dB | 78.2 dB | 78.1 dB | 77.2 dB | 77.7 dB |
+| Offset sigma, both settings (stretch) | at most 1.5 mV | missed, 2.16 mV | | | |
+
+The specification states offset, power and the ripple attenuation at tt alone, and
+`signoff run` holds them there. Their corner figures are given for information. The fixed
+1 Hz setting moves to 2.19 Hz at ss_hot, so its ripple at 10 Hz is attenuated less there
+(13.5 dB), which is why the ripple row is judged at tt only. The stretch offset row is
+missed. It needs mirror and steering devices of 400 to 560 um², which lower the mirror
+pole toward the loop crossover, and is left until the binding rows close over corners and
+after extraction.
+
+The model's agreement with the transistors (model_fc) has no figure yet, because the model
+is not built. `signoff/pending` lists it with every other open item.
+
+### Settings
+
+The three settings are chosen on the tt code map (`runs/codemap/`) by
+`tools/settings.py`, coarse code first with fine at 31, then fine downward, and are kept in
+`benches/settings.spice`. Every bench uses the same codes at every corner.
+
+| Setting | csel | Coarse | Fine | Cutoff at tt |
+|---|---|---|---|---|
+| 1 Hz | 1 (50 pF) | 6 | 30 | 0.985 Hz |
+| 50 Hz | 1 (50 pF) | 29 | 28 | 49.3 Hz |
+| 1 kHz | 0 (5 pF) | 35 | 30 | 995 Hz |
+
+## Pins
+
+| Pin | Kind | Use |
+|---|---|---|
+| vdd, vss | supply | 1.7 to 1.9 V |
+| vin | analog input | 0.2 to 0.6 V about 0.4 V, from a source of up to 10 kohm |
+| vout | analog output | follows vin below the cutoff, drives a 2 pF sampling load |
+| ibias | bias input | 50 nA drawn from the pin to vss by your reference |
+| coarse0 to coarse5 | static digital input | coarse code 0 to 63, a larger code gives a higher cutoff |
+| fine0 to fine4 | static digital input | fine code 0 to 31, code 31 gives the highest cutoff of a coarse code |
+| csel | static digital input | 1 selects 50 pF, 0 selects 5 pF |
+
+The subcircuit is `artle` in `spice/artle.spice`, with its pins in the order vdd vss vin
+vout ibias coarse0 to coarse5 fine0 to fine4 csel. Code pins are full-swing levels held
+still while the filter runs. There is no logic: the DACs and the bank hold their own bit
+inverters.
+
+## Set-up and use
+
+On a fresh machine, the first command installs what the project uses and runs the main
+job (every bench at tt through `signoff sim`, then the results table). The second runs the
+tests and the sign-off of each configuration in `signoff/`, which is what CI runs.
+
+    bash .ci/setup && make
+    make test
+
+Other targets record longer runs under `runs/`:
+
+| Target | Run | Where |
+|---|---|---|
+| `make gmid` | gm/ID tables of nfet_01v8 and pfet_01v8 | `runs/gmid/` |
+| `make codemap` | cutoff over every coarse code at fine 0, 15 and 31, and every fine code at coarse 0, 21, 42 and 63, both loads, tt (about 7 min on 7 cores) | `runs/codemap/` |
+| `make settings` | the three settings from the code map | `benches/settings.spice` |
+| `make fine-range` | every fine code at coarse 21 at ss_cold and ff_hot | `runs/codemap/` |
+| `make corners` | every bench at ss_cold, ss_hot and ff_hot | `runs/corners/` |
+| `make dc-sweep` | vin from 0.2 to 0.6 V at the 1 Hz setting and code 0, with vout − vin, the sink diode and the input tail | `runs/r2/` |
+| `make dacs` | the two DAC netlists | `spice/` |
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| ngspice 45 | every simulation, one thread a run |
+| SKY130 (sky130A) under `$PDK_ROOT` | models of nfet_01v8, pfet_01v8, res_high_po, res_xhigh_po and cap_mim_m3_1 |
+| Python 3.11 with NumPy, Matplotlib and pytest | measurements, code map, settings and tests |
+| `signoff` | the project's sign-off |
+
+`signoff run signoff/NAME.toml` runs the benches at the locked corners and holds each
+figure to the specification's limits. Its last line is the verdict, and only SIGNOFF PASS
+is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`, which CI
+prints at the end. The specification's planted logic fault does not apply to ARTLE,
+because ARTLE has no logic.
