@@ -53,12 +53,16 @@ DC error from asymmetric ripple
 
 A lock-in demodulator delivers a full-wave rectified sine, not a symmetric one. Above the
 cutoff the OTA sees the whole ripple, and a pair that saturates at a small input turns the
-ripple's asymmetry into a DC shift at the output. At D = 1.4 the estimate for a rectified
-sine over 0.2 to 0.6 V is about 17 mV, against the 5 mV of the function row. At D = 2.8
+ripple's asymmetry into a DC shift at the output. At D = 1.4 the hand estimate for a
+rectified sine over 0.2 to 0.6 V is about 17 mV, against the 5 mV of the function row. A
+copy with the degeneration cut to 242 kohm, which is the planted fault
+``tests/faults/short_degeneration.patch``, reads 10.9 mV on the rectified bench at tt
+(``signoff sim signoff/artle.toml rectified --corner tt`` in the patched copy). At D = 2.8
 the pair stays linear over a wider input, and the rectified bench, which is a project row
 held to the same 5 mV, reads 1.24 mV at tt (``make``) and at most 1.04 mV at the other
-corners (``make corners``). This is why D is 2.8 and not 1.3 to 1.5. The larger D multiplies the mirror, steering and sink errors at the input, and
-the offset rows still hold at about 2.1 mV.
+corners (``make corners``). This is why D is 2.8 and not 1.3 to 1.5. The larger D
+multiplies the mirror, steering and sink errors at the input, and the offset rows still
+hold at about 2.1 mV.
 
 Power-up transient stalls at ss_cold
 ------------------------------------

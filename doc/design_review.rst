@@ -114,10 +114,15 @@ Findings
      - high
      - A lock-in demodulator delivers a full-wave rectified sine. At D = 1.4 the pair
        saturates on the ripple's peaks above the cutoff and turns the ripple's asymmetry
-       into a DC shift of about 17 mV for a rectified sine over 0.2 to 0.6 V at the 1 Hz
-       setting, against the 5 mV of the function row.
+       into a DC shift, estimated by hand at about 17 mV for a rectified sine over 0.2 to
+       0.6 V at the 1 Hz setting, against the 5 mV of the function row. The function
+       bench's symmetric sine hides it, because its error cancels.
      - D = 2.8, which keeps the pair linear over the whole ripple. The offset rows still
        hold with the larger D (R5).
      - The rectified bench (project row function_rectified, held to ±5 mV) at every
        corner: 1.24 mV at tt, 1.04 mV at ss_cold, 0.39 mV at ss_hot, 0.78 mV at ff_hot
-       (``signoff sim signoff/artle.toml rectified``).
+       (``make`` and ``make corners``). A copy with the degeneration cut to 242 kohm
+       (D about 1.4) reads 10.9 mV on the rectified bench at tt, while the function
+       bench's symmetric sine reads −0.05 mV there, so the case holds for the plan's D.
+       That copy is the planted fault ``tests/faults/short_degeneration.patch``, which the
+       rectified row must catch in every ``signoff run``.

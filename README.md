@@ -143,5 +143,7 @@ Other targets record longer runs under `runs/`:
 `signoff run signoff/NAME.toml` runs the benches at the locked corners and holds each
 figure to the specification's limits. Its last line is the verdict, and only SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`, which CI
-prints at the end. The specification's planted logic fault does not apply to ARTLE,
-because ARTLE has no logic.
+prints at the end. Two planted circuit faults, patches under `tests/faults/` that
+`signoff run` applies to a copy, must each fail a row: swapped coarse DAC outputs
+(fc_min_50p) and a degeneration cut to D = 1.4 (function_rectified). The specification's
+planted logic fault does not apply to ARTLE, because ARTLE has no logic.
