@@ -36,24 +36,11 @@ def cutoff(name):
 
 
 def numbers(name, count):
-    """Read exactly `count` finite numbers from a file that ngspice wrote."""
-    path = folder() / name
-    try:
-        fields = path.read_text().split()
-    except OSError as error:
-        raise measure.MeasurementError(f"{path}: cannot be read ({error})") from error
-    if len(fields) != count:
-        raise measure.MeasurementError(f"{path}: expected {count} numbers, found {len(fields)} fields")
-    values = []
-    for field in fields:
-        try:
-            value = float(field)
-        except ValueError as error:
-            raise measure.MeasurementError(f"{path}: not a number ({field!r})") from error
-        if not math.isfinite(value):
-            raise measure.MeasurementError(f"{path}: {value} is not finite")
-        values.append(value)
-    return values
+    """Read one line of exactly `count` numbers from a file that ngspice wrote."""
+    table = measure.read_table(folder() / name, count, min_rows=1)
+    if len(table) != 1:
+        raise measure.MeasurementError(f"{name}: {len(table)} lines, expected one")
+    return [float(value) for value in table[0]]
 
 
 def number(name):

@@ -128,7 +128,7 @@ def test_empty_fine_column_raises():
         settings.choose_fine({}, 1.0)
 
 
-# Fine window around the estimate
+# Simulated fine columns
 
 def skewed_fc(select, coarse, fine):
     span = 5.0 if 5 < coarse < 15 else FINE_SPAN
@@ -143,32 +143,27 @@ def fake_simulate(fc, calls):
     return simulate
 
 
-def test_window_settles_on_the_full_column_choice(monkeypatch):
+def test_simulated_column_gives_the_full_column_choice(monkeypatch):
     calls = []
     monkeypatch.setattr(settings.codemap, "simulate", fake_simulate(skewed_fc, calls))
     table = synthetic_map(skewed_fc)
 
-    # Estimate from the unskewed column at coarse 21, which misses coarse 13 by several codes
+    # Coarse 13 is not mapped at every fine code, so its column must be simulated
     coarse = settings.reachable_coarse(table, 1, 1.85)
-    columns = settings.SimulatedColumns(table, workers=2)
-    assert settings.estimate_fine(table, 1, coarse, 1.85) != \
-        settings.choose_fine(full_column(skewed_fc)(1, coarse, 1.85), 1.85)
-    columns.prepare([(1, coarse, 1.85)])
+    assert coarse not in codemap.COARSE_COLUMNS
+    columns = settings.simulate_columns(table, [(1, coarse)], workers=2)
 
     assert settings.choose(table, 1, 1.85, columns) == settings.choose(table, 1, 1.85,
                                                                         full_column(skewed_fc))
-    assert len(calls) > 1
-    assert sum(len(points) for points in calls) < 32
+    assert sorted(calls[0]) == [(1, coarse, fine) for fine in codemap.FINE_CODES]
 
 
-def test_window_refuses_a_simulation_that_disagrees_with_the_map(monkeypatch):
+def test_simulation_that_disagrees_with_the_map_raises(monkeypatch):
     monkeypatch.setattr(settings.codemap, "simulate",
                         fake_simulate(lambda *point: synthetic_fc(*point) * 1.01, []))
     table = synthetic_map()
-    columns = settings.SimulatedColumns(table, workers=1)
     with pytest.raises(SettingsError, match="code map has"):
-        columns.prepare([(1, settings.reachable_coarse(table, 1, synthetic_fc(1, 5, 31)),
-                          synthetic_fc(1, 5, 31))])
+        settings.simulate_columns(table, [(1, 5)], workers=1)
 
 
 # Files
@@ -214,3 +209,24 @@ def test_settings_file_lines(tmp_path):
     assert lines[1:] == [".param coarse_1hz=3 fine_1hz=17 select_1hz=1",
                          ".param coarse_50hz=30 fine_50hz=8 select_50hz=1",
                          ".param coarse_1khz=40 fine_1khz=2 select_1khz=0"]
+
+
+def test_settings_file_round_trip(tmp_path):
+    path = tmp_path / "settings.spice"
+    settings.write_settings({"1hz": (1, 3, 17, 1.01), "50hz": (1, 30, 8, 49.9),
+                             "1khz": (0, 40, 2, 1003.0)}, path, tmp_path / "codemap.csv")
+    assert settings.read_settings(path) == {"1hz": (3, 17, 1), "50hz": (30, 8, 1),
+                                            "1khz": (40, 2, 0)}
+
+
+@pytest.mark.parametrize("text", ["", ".param coarse_1hz=3 fine_1hz=17 select_1hz=1\n"])
+def test_incomplete_settings_file_raises(tmp_path, text):
+    path = tmp_path / "settings.spice"
+    path.write_text(text)
+    with pytest.raises(SettingsError):
+        settings.read_settings(path)
+
+
+def test_missing_settings_file_raises(tmp_path):
+    with pytest.raises(SettingsError):
+        settings.read_settings(tmp_path / "absent.spice")

@@ -4,7 +4,6 @@
 import argparse
 import concurrent.futures
 import pathlib
-import re
 import sys
 import time
 
@@ -13,20 +12,22 @@ sys.path.insert(0, str(ROOT))
 
 from artle import measure, spice  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "tools"))
+
+import settings  # noqa: E402
+
 SINK_NODE = "xfilter.xcore.xota.sn"
 DIODE_NODE = "xfilter.xcore.xota.sx"
 TAIL_NODE = "xfilter.xcore.xota.sr"
 SWEEP = (0.2, 0.6, 0.01)
 
 
-def settings():
-    text = (ROOT / "benches" / "settings.spice").read_text()
-    values = dict(re.findall(r"(\w+)=(\d+)", text))
+def codes():
     try:
-        return {"1hz": (int(values["coarse_1hz"]), int(values["fine_1hz"]), int(values["select_1hz"])),
-                "code0": (0, 0, 1)}
-    except KeyError as error:
-        raise measure.MeasurementError(f"benches/settings.spice has no {error}") from error
+        chosen = settings.read_settings()
+    except settings.SettingsError as error:
+        raise measure.MeasurementError(str(error)) from error
+    return {"1hz": chosen["1hz"], "code0": (0, 0, 1)}
 
 
 def deck(corner, code):
@@ -63,8 +64,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     # Run every corner and setting
-    codes = settings()
-    jobs = [(corner, name, code) for corner in args.corners for name, code in codes.items()]
+    jobs = [(corner, name, code) for corner in args.corners for name, code in codes().items()]
     started = time.time()
     results = {}
     with concurrent.futures.ThreadPoolExecutor(args.workers) as pool:

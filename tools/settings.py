@@ -4,6 +4,7 @@
 import argparse
 import math
 import pathlib
+import re
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
@@ -16,8 +17,6 @@ SETTINGS = ROOT / "benches" / "settings.spice"
 BUILD = codemap.BUILD / "settings"
 TARGETS = [("1hz", 1.0, 1), ("50hz", 50.0, 1), ("1khz", 1000.0, 0)]
 TOP_FINE = max(codemap.FINE_CODES)
-WINDOW = 2
-ROUNDS = 8
 AGREEMENT = 1e-4
 
 
@@ -120,74 +119,39 @@ def choose(table, select, target, fine_column):
     return coarse, fine, column[fine]
 
 
-def estimate_fine(table, select, coarse, target):
-    """Estimate the fine code from the nearest coarse column mapped at every fine code."""
-    mapped = [code for code in codemap.COARSE_COLUMNS
-              if all((select, code, fine) in table for fine in codemap.FINE_CODES)]
-    if not mapped:
-        raise SettingsError(f"code map has no full fine column for select {select}")
-    nearest = min(mapped, key=lambda code: (abs(code - coarse), code))
-    scale = table[(select, coarse, TOP_FINE)] / table[(select, nearest, TOP_FINE)]
-    estimates = {fine: table[(select, nearest, fine)] * scale for fine in codemap.FINE_CODES}
-    return choose_fine(estimates, target)
+def simulate_columns(table, requests, workers, folder=BUILD):
+    """Simulate every fine code at each (select, coarse) of requests.
 
-
-class SimulatedColumns:
-    """Fine cutoffs at chosen coarse codes, simulated in a window around an estimate.
-
-    A window is widened until the closest code lies inside it or at code 0 or
-    31, which gives the same code as a full column on a monotonic fine DAC.
+    Return a fine_column function for choose(). A simulated point that the code map also
+    holds must agree with it, so a changed netlist cannot pass for the mapped one.
     """
+    points = sorted({(select, coarse, fine) for select, coarse in requests
+                     for fine in codemap.FINE_CODES})
+    found = codemap.simulate(points, folder, workers, label="settings")
+    for point, fc in found.items():
+        mapped = table.get(point)
+        if mapped is not None and abs(fc / mapped - 1) > AGREEMENT:
+            raise SettingsError(f"{codemap.point_name(point)} simulates to {fc:.6g} Hz but the "
+                                f"code map has {mapped:.6g} Hz")
 
-    def __init__(self, table, workers, folder=BUILD):
-        self.table = table
-        self.workers = workers
-        self.folder = folder
-        self.results = {}
+    def fine_column(select, coarse, target):
+        return {fine: found[(select, coarse, fine)] for fine in codemap.FINE_CODES}
+    return fine_column
 
-    def simulate(self, points):
-        missing = sorted(set(points) - set(self.results))
-        if not missing:
-            return
-        found = codemap.simulate(missing, self.folder, self.workers, label="settings")
 
-        # Check the points that the code map also holds
-        for point, fc in found.items():
-            mapped = self.table.get(point)
-            if mapped is not None and abs(fc / mapped - 1) > AGREEMENT:
-                raise SettingsError(f"{codemap.point_name(point)} simulates to {fc:.6g} Hz but the "
-                                    f"code map has {mapped:.6g} Hz")
-        self.results.update(found)
-
-    def window(self, select, coarse, target):
-        guess = estimate_fine(self.table, select, coarse, target)
-        return set(range(max(guess - WINDOW, 0), min(guess + WINDOW, TOP_FINE) + 1))
-
-    def widen(self, select, coarse, target, codes):
-        column = {fine: self.results[(select, coarse, fine)] for fine in codes}
-        best = choose_fine(column, target)
-        grown = set(codes)
-        if best == min(codes) and best > 0:
-            grown.update(range(max(best - WINDOW, 0), best))
-        if best == max(codes) and best < TOP_FINE:
-            grown.update(range(best + 1, min(best + WINDOW, TOP_FINE) + 1))
-        return grown
-
-    def prepare(self, requests):
-        """Simulate windows for [(select, coarse, target)] together until each is settled."""
-        windows = {request: self.window(*request) for request in requests}
-        for _ in range(ROUNDS):
-            self.simulate((select, coarse, fine)
-                          for (select, coarse, _), codes in windows.items() for fine in codes)
-            grown = {request: self.widen(*request, codes) for request, codes in windows.items()}
-            if grown == windows:
-                return
-            windows = grown
-        raise SettingsError(f"fine windows still growing after {ROUNDS} rounds")
-
-    def __call__(self, select, coarse, target):
-        return {fine: fc for (code_select, code_coarse, fine), fc in self.results.items()
-                if code_select == select and code_coarse == coarse}
+def read_settings(path=SETTINGS):
+    """Return {name: (coarse, fine, select)} from a settings file written by write_settings."""
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SettingsError(f"{path}: cannot be read ({error})") from error
+    values = dict(re.findall(r"(\w+)=(\d+)", text))
+    try:
+        return {name: (int(values[f"coarse_{name}"]), int(values[f"fine_{name}"]),
+                       int(values[f"select_{name}"])) for name, _, _ in TARGETS}
+    except KeyError as error:
+        raise SettingsError(f"{path} has no {error}") from error
 
 
 def write_settings(choices, path=SETTINGS, source=CODEMAP):
@@ -217,9 +181,9 @@ def main(argv=None):
         coarse_codes = {name: reachable_coarse(table, select, target)
                         for name, target, select in TARGETS}
 
-        # Simulate fine windows at the chosen coarse codes
-        columns = SimulatedColumns(table, arguments.workers)
-        columns.prepare([(select, coarse_codes[name], target) for name, target, select in TARGETS])
+        # Simulate every fine code at the chosen coarse codes
+        columns = simulate_columns(table, [(select, coarse_codes[name])
+                                           for name, _, select in TARGETS], arguments.workers)
 
         # Choose fine codes
         choices = {}
