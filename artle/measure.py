@@ -57,11 +57,13 @@ def _response(freq, magnitude, minimum):
     return freq, magnitude
 
 
-def read_table(path, columns, min_rows=2):
+def read_table(path, columns, min_rows=2, skip_header=False):
     """Read an ngspice wrdata file with exactly `columns` columns into a float array.
 
     wrdata writes an x column before every vector (x re im for a complex one),
-    so `wrdata f.txt a b` gives 4 columns. Blank lines are ignored.
+    so `wrdata f.txt a b` gives 4 columns. Blank lines are ignored. With
+    skip_header, the first non-blank line holds vector names (wr_vecnames) and is
+    not read as data.
     """
     path = pathlib.Path(path)
     if not isinstance(columns, int) or columns < 1:
@@ -74,9 +76,13 @@ def read_table(path, columns, min_rows=2):
         raise MeasurementError(f"{path}: cannot be read ({error})") from error
 
     rows = []
+    header = skip_header
     for number, line in enumerate(text.splitlines(), start=1):
         fields = line.split()
         if not fields:
+            continue
+        if header:
+            header = False
             continue
         if len(fields) != columns:
             raise MeasurementError(f"{path}:{number}: {len(fields)} columns, expected {columns} "
@@ -207,7 +213,9 @@ def amplitude_at_thd(amplitudes, thd_values, limit=0.01):
     """Return the amplitude where THD first rises through `limit`.
 
     Points are sorted by amplitude, and log(THD) is interpolated linearly in
-    amplitude between the last point below the limit and the first at or above it.
+    log(amplitude) between the last point below the limit and the first at or
+    above it. A power law THD = k * A**n is therefore found exactly, and a
+    steep onset of clipping comes out closer than by interpolating in amplitude.
     """
     amplitude, distortion = _pair("amplitudes", amplitudes, "THD values", thd_values)
     limit = float(limit)
@@ -215,6 +223,9 @@ def amplitude_at_thd(amplitudes, thd_values, limit=0.01):
         raise MeasurementError(f"THD limit must be positive, got {limit:g}")
     if amplitude.size < 2:
         raise MeasurementError(f"{amplitude.size} points, at least 2 are needed")
+    if np.any(amplitude <= 0):
+        index = int(np.flatnonzero(amplitude <= 0)[0])
+        raise MeasurementError(f"amplitudes must be positive, index {index} is {amplitude[index]:g}")
     if np.any(distortion <= 0):
         raise MeasurementError("THD values must be positive")
 
@@ -237,10 +248,11 @@ def amplitude_at_thd(amplitudes, thd_values, limit=0.01):
                                f"amplitude {amplitude[-1]:g}), so the crossing is undecided")
     index = int(above[0])
 
-    # Interpolate log THD in amplitude
+    # Interpolate log THD in log amplitude
     low, high = math.log(distortion[index - 1]), math.log(distortion[index])
     fraction = (math.log(limit) - low) / (high - low)
-    return float(amplitude[index - 1] + fraction * (amplitude[index] - amplitude[index - 1]))
+    start, stop = math.log(amplitude[index - 1]), math.log(amplitude[index])
+    return float(math.exp(start + fraction * (stop - start)))
 
 
 def worst(values, sense):

@@ -3,21 +3,15 @@
 import os
 import pathlib
 import subprocess
+import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "artle.limits.toml"
+FIXTURE = ROOT / "benches" / "fixture.spice"
 
-CORNERS = {
-    "tt": {"process": "tt", "vdd": 1.8, "temp": 27, "rescap": "res_typical__cap_typical"},
-    "ss_cold": {"process": "ss", "vdd": 1.7, "temp": 0, "rescap": "res_high__cap_high"},
-    "ss_hot": {"process": "ss", "vdd": 1.7, "temp": 70, "rescap": "res_high__cap_high"},
-    "ff_hot": {"process": "ff", "vdd": 1.9, "temp": 70, "rescap": "res_low__cap_low"},
-}
-
-PARAMETER_SETS = {
-    "res_typical__cap_typical": ("nom", "nom"),
-    "res_high__cap_high": ("high", "high"),
-    "res_low__cap_low": ("low", "low"),
-}
+CORNER_KEYS = {"name", "process", "vdd", "temp", "res", "cap"}
+PROCESSES = {"tt", "ss", "ff", "sf", "fs"}
+PASSIVES = {"typ": ("nom", "typical"), "low": ("low", "low"), "high": ("high", "high")}
 
 CELLS = ["artle_ota", "artle_bias", "artle_coarse_dac", "artle_fine_dac", "artle_cap_bank", "artle"]
 
@@ -36,13 +30,73 @@ def pdk_root():
     return path
 
 
-def header(corner="tt", mismatch=False, temp=None, vdd=None):
-    """Model includes, temperature and supply for one corner, as sign-off writes them."""
-    if corner not in CORNERS:
-        raise SimulationError(f"unknown corner {corner!r}")
-    setting = CORNERS[corner]
+def config_tables(path=LIMITS):
+    """Return the tables of a TOML configuration and of every file it includes, includes first."""
+    found = []
+
+    def load(file, chain):
+        file = (ROOT / file).resolve()
+        if file in chain:
+            raise SimulationError(f"{file} includes itself")
+        try:
+            with open(file, "rb") as handle:
+                table = tomllib.load(handle)
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise SimulationError(f"{file}: cannot be read ({error})") from error
+        included = table.get("include", [])
+        for name in [included] if isinstance(included, str) else included:
+            load(name, chain + [file])
+        found.append(table)
+
+    load(path, [])
+    return found
+
+
+def corners(path=LIMITS):
+    """Return {name: corner} from the [[corner]] tables of a configuration and its includes."""
+    found = {}
+    for entry in (entry for table in config_tables(path) for entry in table.get("corner", [])):
+        name = entry.get("name")
+        where = f"{path}: corner {name!r}"
+
+        # Check the keys before any value
+        if unknown := sorted(set(entry) - CORNER_KEYS):
+            raise SimulationError(f"{where} has unknown keys {', '.join(unknown)}")
+        if missing := [key for key in ("name", "process", "vdd", "temp") if key not in entry]:
+            raise SimulationError(f"{where} has no {', '.join(missing)}")
+        if name in found:
+            raise SimulationError(f"{where} is given twice")
+
+        # Check the values
+        res, cap = entry.get("res", "typ"), entry.get("cap", "typ")
+        if entry["process"] not in PROCESSES:
+            raise SimulationError(f"{where}: process {entry['process']!r} is not one of "
+                                  f"{', '.join(sorted(PROCESSES))}")
+        if res not in PASSIVES or cap not in PASSIVES:
+            raise SimulationError(f"{where}: res and cap are each one of {', '.join(PASSIVES)}")
+        # Leave res and cap out only together, because the kit moves them together
+        if (res == "typ") != (cap == "typ"):
+            raise SimulationError(f"{where}: give res and cap both, or neither")
+        for key in ("vdd", "temp"):
+            if isinstance(entry[key], bool) or not isinstance(entry[key], (int, float)):
+                raise SimulationError(f"{where}: {key} is {entry[key]!r}, not a number")
+        found[name] = {"process": entry["process"], "vdd": entry["vdd"], "temp": entry["temp"],
+                       "res": res, "cap": cap}
+    if not found:
+        raise SimulationError(f"{path} has no [[corner]]")
+    return found
+
+
+def header(corner="tt", mismatch=False, temp=None, vdd=None, config=LIMITS):
+    """Model includes, temperature and supply for one corner of config, as sign-off writes them."""
+    table = corners(config)
+    if corner not in table:
+        raise SimulationError(f"unknown corner {corner!r}, {config} has {', '.join(table)}")
+    setting = table[corner]
     models = pdk_root()
-    res, cap = PARAMETER_SETS[setting["rescap"]]
+    res, res_file = PASSIVES[setting["res"]]
+    cap, cap_file = PASSIVES[setting["cap"]]
+    rescap = f"res_{res_file}__cap_{cap_file}"
     process = setting["process"]
     switch = 1 if mismatch else 0
     lines = [
@@ -58,8 +112,8 @@ def header(corner="tt", mismatch=False, temp=None, vdd=None):
         lines.append(f".include {models}/continuous/{name}.spice")
     lines.append(f".include {models}/corners/{process}.spice")
     lines.append(f".include {models}/corners/{process}/specialized_cells.spice")
-    lines.append(f".include {models}/rescap/{setting['rescap']}.spice")
-    lines.append(f".include {models}/rescap/{setting['rescap']}__lin.spice")
+    lines.append(f".include {models}/rescap/{rescap}.spice")
+    lines.append(f".include {models}/rescap/{rescap}__lin.spice")
     lines.append(f".temp {setting['temp'] if temp is None else temp}")
     lines.append(f".param vdd={setting['vdd'] if vdd is None else vdd}")
     return "\n".join(lines) + "\n"
@@ -68,6 +122,23 @@ def header(corner="tt", mismatch=False, temp=None, vdd=None):
 def cell_includes(cells=CELLS):
     """Include lines for the project's own subcircuits."""
     return "".join(f".include {ROOT / 'spice' / (cell + '.spice')}\n" for cell in cells)
+
+
+def top_includes():
+    """Include lines for the subcircuits and the bench fixture."""
+    return cell_includes() + f".include {FIXTURE}\n"
+
+
+def filter_lines(coarse, fine, select, source="dc 0.4"):
+    """Supply, source, fixture, code levels and filter, wired as in the benches."""
+    return [
+        "Vsupply vdd 0 {vdd}",
+        f"Vsource source 0 {source}",
+        "Xfixture vdd 0 source vin vout ibias artle_fixture",
+        "Xcodes vdd 0 c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 sel artle_codes "
+        f"coarse={coarse} fine={fine} select={select}",
+        "Xfilter vdd 0 vin vout ibias c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 sel artle",
+    ]
 
 
 def run(deck_text, folder, name="run", timeout=1800):

@@ -14,9 +14,42 @@ from artle import measure  # noqa: E402
 
 RIPPLE_HZ = 10.0
 RIPPLE_PERIODS = 10
-THD_AMPLITUDES_VPP = ["0.2", "0.4", "0.6", "0.8", "1.0", "1.2", "1.6"]
-THD_PERIODS = 2
+THD_PERIOD_TOLERANCE = 1e-3
 POWER_RUNS = 4
+BOLTZMANN_OVER_CHARGE = 8.617333e-5
+HEADROOM_SETTINGS = ["lowest", "1hz", "50hz", "1khz", "highest"]
+OTA = "xfilter.xcore.xota."
+# Branch, upper node, lower node and the least voltage it needs in thermal voltages. The NMOS
+# output stacks (xol, xor) are left out, because the fine code pushes them into triode on purpose.
+HEADROOM_BRANCHES = [
+    ("tail", "vdd", OTA + "sl", 4), ("tail", "vdd", OTA + "sr", 4),
+    ("input", OTA + "sl", OTA + "al", 4), ("input", OTA + "sr", OTA + "ar", 4),
+    ("nmos_input_cascode", OTA + "al", OTA + "xl", 4), ("nmos_input_cascode", OTA + "ar", OTA + "xr", 4),
+    ("nmos_input_bottom", OTA + "xl", None, 4), ("nmos_input_bottom", OTA + "xr", None, 4),
+    ("nmos_output_cascode", OTA + "pl", OTA + "xol", 4), ("nmos_output_cascode", OTA + "pr", OTA + "xor", 4),
+    ("pmos_mirror", "vdd", OTA + "qil", 4), ("pmos_mirror", "vdd", OTA + "qir", 4),
+    ("pmos_mirror", "vdd", OTA + "qol", 4), ("pmos_mirror", "vdd", OTA + "qor", 4),
+    ("steering", OTA + "qil", OTA + "pl", 4), ("steering", OTA + "qir", OTA + "pr", 4),
+    ("steering", OTA + "qol", OTA + "kl", 4), ("steering", OTA + "qor", OTA + "kr", 4),
+    ("keep_cascode", OTA + "kl", "vout", 4), ("keep_cascode", OTA + "kr", OTA + "sn", 4),
+    ("sink_diode", OTA + "sx", None, 3), ("sink_output", OTA + "sxo", None, 3),
+    ("sink_cascode", "vout", OTA + "sxo", 4),
+    ("bias_feed", "vdd", "xfilter.xcore.vt1", 4), ("bias_feed", "vdd", "xfilter.xcore.vbn", 4),
+    ("bias_replica", "xfilter.xcore.xbias.rx", None, 4),
+    ("fine_string_sink", "xfilter.xcore.xfine.tap0", None, 4),
+    ("coarse_outputs", "xfilter.xcore.vkeep", None, 4), ("coarse_outputs", "xfilter.xcore.vdump", None, 4),
+    ("coarse_outputs", "vdd", "xfilter.xcore.vkeep", 4), ("coarse_outputs", "vdd", "xfilter.xcore.vdump", 4),
+    ("fine_output", "xfilter.xcore.vt2", None, 4),
+]
+# Groups of branches that the crossing rows judge
+HEADROOM_PARTS = {
+    "core": ["tail", "input", "nmos_input_cascode", "nmos_input_bottom", "nmos_output_cascode",
+             "pmos_mirror", "steering", "keep_cascode"],
+    "sink": ["sink_diode", "sink_output"],
+    "sink_cascode": ["sink_cascode"],
+    "bias": ["bias_feed", "bias_replica"],
+    "dacs": ["fine_string_sink", "coarse_outputs", "fine_output"],
+}
 
 
 def folder():
@@ -82,6 +115,65 @@ def taps(name):
             raise measure.MeasurementError(f"{name}: tap at {value:g} V lies outside the supply, a false .op")
 
 
+def named_columns(name):
+    """Columns of a wrdata file written with wr_vecnames and wr_singlescale, by vector name."""
+    path = folder() / name
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise measure.MeasurementError(f"{name}: cannot be read ({error})") from error
+    if len(lines) < 3:
+        raise measure.MeasurementError(f"{name}: {len(lines)} lines, expected a header and data")
+    names = [field[2:-1] if field.startswith("v(") and field.endswith(")") else field
+             for field in lines[0].split()]
+    if len(set(names)) != len(names):
+        raise measure.MeasurementError(f"{name}: repeated vector names in the header")
+    table = measure.read_table(path, len(names), min_rows=2, skip_header=True)
+    return {vector: table[:, index] for index, vector in enumerate(names)}
+
+
+def thermal_voltage():
+    temperature = os.environ.get("SIGNOFF_TEMP")
+    if temperature is None:
+        raise measure.MeasurementError("SIGNOFF_TEMP is not set")
+    return BOLTZMANN_OVER_CHARGE * (float(temperature) + 273.15)
+
+
+def headroom():
+    thermal = thermal_voltage()
+    say("thermal_voltage_mv", 1000 * thermal)
+    margins = {}
+    worst = None
+    for setting in HEADROOM_SETTINGS:
+        columns = named_columns(f"headroom_{setting}.txt")
+        for node in ("vin", "vout"):
+            if node not in columns:
+                raise measure.MeasurementError(f"headroom_{setting}.txt has no v({node})")
+        # DC tracking error, worst over the input range
+        error = columns["vout"] - columns["vin"]
+        say(f"error_{setting}_mv", 1000 * float(error[np.argmax(np.abs(error))]))
+        for group, upper, lower, count in HEADROOM_BRANCHES:
+            for node in (upper, lower):
+                if node is not None and node not in columns:
+                    raise measure.MeasurementError(f"headroom_{setting}.txt has no v({node})")
+            voltage = columns[upper] - (columns[lower] if lower else 0.0)
+            margin = voltage - count * thermal
+            index = int(np.argmin(margin))
+            if group not in margins or margin[index] < margins[group]:
+                margins[group] = float(margin[index])
+            if worst is None or margin[index] < worst[0]:
+                worst = (float(margin[index]), group, upper, lower, setting, float(columns["vin"][index]))
+
+    # Print each group's least margin, then the worst branch
+    for group, margin in margins.items():
+        say(f"margin_{group}_mv", 1000 * margin)
+    for part, groups in HEADROOM_PARTS.items():
+        say(f"least_{part}_mv", 1000 * min(margins[group] for group in groups))
+    say("margin_least_mv", 1000 * worst[0])
+    margin, group, upper, lower, setting, vin = worst
+    print(f"least margin: {group}, v({upper}) - v({lower or '0'}), {setting} setting, vin {vin:.3f} V")
+
+
 def reach():
     taps("reach_taps_low.txt")
     taps("reach_taps_high.txt")
@@ -109,13 +201,30 @@ def noise():
 def thd():
     say("fc_50hz_hz", cutoff("thd_ac.txt"))
     frequency = number("thd_fin.txt")
-    amplitudes, distortions = [], []
-    for vpp in THD_AMPLITUDES_VPP:
-        table = measure.read_table(folder() / f"thd_{vpp}.txt", 2, min_rows=64)
-        distortion = measure.thd(table[:, 0], table[:, 1], frequency, THD_PERIODS)
-        amplitudes.append(float(vpp))
+
+    # Read the periods and amplitudes that the deck ran
+    settle, analysed = numbers("thd_periods.txt", 2)
+    if not (settle >= 1 and analysed >= 1 and settle.is_integer() and analysed.is_integer()):
+        raise measure.MeasurementError(f"thd_periods.txt: {settle:g} periods to settle and {analysed:g} "
+                                       f"to analyse, but whole periods and at least one of each are needed")
+    amplitudes = [float(vpp) for vpp in measure.read_table(folder() / "thd_amplitudes.txt", 1)[:, 0]]
+    records = len(list(folder().glob("thd_[0-9]*.txt")))
+    if records != len(amplitudes):
+        raise measure.MeasurementError(f"thd_amplitudes.txt lists {len(amplitudes)} amplitudes, "
+                                       f"but there are {records} records")
+
+    # Measure each record, which must span exactly the periods listed
+    distortions = []
+    for index, vpp in enumerate(amplitudes):
+        name = f"thd_{index}.txt"
+        table = measure.read_table(folder() / name, 2, min_rows=64)
+        span = (table[-1, 0] - table[0, 0]) * frequency
+        if abs(span - (settle + analysed)) > THD_PERIOD_TOLERANCE:
+            raise measure.MeasurementError(f"{name}: record spans {span:.4f} periods, "
+                                           f"expected {settle + analysed:g}")
+        distortion = measure.thd(table[:, 0], table[:, 1], frequency, int(analysed))
         distortions.append(distortion)
-        say(f"thd_{vpp.replace('.', 'p')}vpp_pct", 100 * distortion)
+        say(f"thd_{vpp:.2f}vpp_pct".replace(".", "p"), 100 * distortion)
     vpp_1pct = measure.amplitude_at_thd(amplitudes, distortions, 0.01)
     say("vpp_1pct", vpp_1pct)
     noise_vrms = number("thd_noise.txt")
@@ -155,7 +264,7 @@ def stability():
     say("fc_max_hz", cutoff("stability_ac.txt"))
 
 
-BENCHES = {"reach": reach, "gain": gain, "offset": offset, "noise": noise, "thd": thd,
+BENCHES = {"headroom": headroom, "reach": reach, "gain": gain, "offset": offset, "noise": noise, "thd": thd,
            "power": power, "function": function, "rectified": rectified, "stability": stability}
 
 

@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each entry below is a failure met while building the first cut of ARTLE, with its cause
-and the fix that the netlists now carry. Figures are at tt unless a corner is named.
+Each entry below is a failure met while building ARTLE, with its cause and the fix that the
+netlists now carry, or the reason it stays. Figures are at tt unless a corner is named.
 
 Phase margin of 50 degrees with weak-inversion mirrors
 ------------------------------------------------------
@@ -73,3 +73,53 @@ deck ran to the end outside it, so the failure was numerical and not the circuit
 function and rectified benches now integrate with gear, and both run to 4 s at every
 locked corner (``signoff sim signoff/artle.toml function rectified --corner
 tt,ss_cold,ss_hot,ff_hot``).
+
+Noise that .noise leaves out
+----------------------------
+
+The kit's res_xhigh_po draws its body as a voltage-dependent behavioural resistor, and
+ngspice's ``.noise`` gives such a resistor no thermal noise; only its two contact heads
+count. The coarse string is res_xhigh_po, so its noise was missing from the noise row. A
+copy of the coarse DAC with every piece a plain resistor of the same value
+(``tools/make_dacs.py --ideal-coarse``) shows the missing share: 157 nVrms at the input
+against 32 nVrms from the heads, and the noise row moves from 32.0774 to 32.0778 uVrms at
+tt (``make noise-replica``). The degeneration (1.45 uVrms) and the fine string (9.1 nVrms)
+are res_high_po, whose noise ``.noise`` does count. No netlist changed; the noise bench says
+this beside its ``.noise`` line.
+
+1 % THD point read high on a coarse grid
+----------------------------------------
+
+The thd bench stepped its amplitude 0.6, 0.8, 1.0 Vpp and interpolated log THD linearly in
+amplitude. Because THD rises about as the amplitude cubed there, the straight line read the
+1 % point about 0.01 Vpp high. The bench now steps 0.05 Vpp from 0.6 to 0.9 Vpp and
+interpolates in log amplitude as well, and a run with 0.01 Vpp steps and longer records
+(``make thd-reference``, 0.7197 Vpp at tt) stands as its reference.
+
+Sink output cascode in triode at the highest code
+-------------------------------------------------
+
+Not mended. The headroom bench of ``make crossings`` sweeps vin from 0.2 to 0.6 V at the
+lowest code, the three settings and the highest code, and prints each branch's margin above
+the voltage it needs. At the highest code the right half keeps its whole 150 nA, and the
+self-biased stacked diode of the sink mirror puts the bottom stack's drain well above
+0.1 V. With vout at 0.2 V the output cascode is then below 4 UT: its margin is −19 mV at
+ss_cold and −67 mV at ff, 1.9 V, 70 C with slow passives (``runs/crossings/summary.txt``). The two keep halves then drain into different voltages,
+as in R2 of the design review, and vout − vin at vin = 0.2 V grows to 1.3 mV there, against
+about 0.3 mV at the settings. No row of the specification misses.
+
+The cause is the sink mirror's W/L of 0.05, which it needs so that its leakage stays small
+against the 25 pA of the 1 Hz setting at 70 C (R3). At 150 nA that small W/L runs the
+bottom stack near strong inversion, and no self-biased cascode can hold both the bottom and
+the cascode in saturation under 0.2 V. A fixed cascode gate would have to serve five decades
+of current. The case stays a row of the crossing configuration (headroom_sink_cascode) and
+an open item in ``signoff/pending``.
+
+DC error at code 0 with slow passives and fast transistors
+----------------------------------------------------------
+
+Not mended, because no setting uses code 0. At ff, 1.9 V, 70 C with slow passives the
+lowest code keeps the least current of any crossing (cutoff 0.093 Hz), and leakage in the
+sink and steering devices is a larger share of it. vout − vin reaches −8.6 mV at the ends
+of the input range there, against −1.2 mV at the 1 Hz setting
+(``runs/crossings/summary.txt``, headroom bench).

@@ -1,12 +1,14 @@
 Design review
 =============
 
-The ARTLE plan was reviewed before design work began by reviewers who had no part in it.
-Each finding below came with a failing case worked by hand from the kit's model files. The
-table gives the fix that the netlists carry, or the reason for none, and the test or run
-that covers it. A run named here is recorded under ``runs/`` or is a row of
-``signoff run signoff/artle.toml``, which CI makes at the four locked corners (tt, ss_cold,
-ss_hot, ff_hot). Where a part of a test has not run yet, the last column says so.
+The ARTLE plan was reviewed before design work began, and the first cut, the schematic
+that meets every binding row at the locked corners, was reviewed again. Findings R1 to R11
+come from the first review, each with a failing case worked by hand from the kit's model
+files, and R12 to R14 from the second. The table gives the fix that the netlists carry, or
+the reason for none, and the test or run that covers it. A run named here is recorded under
+``runs/`` or is a row of ``signoff run signoff/artle.toml``, which CI makes at the four
+locked corners (tt, ss_cold, ss_hot, ff_hot). Where a part of a test has not run yet, the
+last column says so.
 
 Findings
 --------
@@ -31,8 +33,12 @@ Findings
      - Fine range at coarse 21 at tt: 2.62 times (50 pF) and 2.67 times (5 pF), largest
        step 3.5 % (``runs/codemap/summary.txt``). The same range at ss_cold and ff_hot is
        in ``runs/codemap/fine_range_ss_cold.txt`` and ``fine_range_ff_hot.txt``. The gain
-       and function benches run at ss_cold with the typical settings in CI. Not run yet:
-       the crossing at ff, 70 C, 1.7 V, and a printout of the bottom devices' Vds.
+       and function benches run at ss_cold with the typical settings in CI. ``make
+       crossings`` (``runs/crossings/summary.txt``) maps the range at the four crossings:
+       1.88 times at ff, 1.7 V, 70 C with fast passives, the least, and 3.55 times at
+       ss_cold, the most, with no step above 4.7 % and none out of order. Its headroom bench
+       prints the NMOS input bottoms at least 120 mV above 4 UT at every crossing and the
+       bias replica at least 120 mV.
    * - R2
      - high
      - At deep steering the two keep halves drain into different voltages (vout and the
@@ -53,7 +59,11 @@ Findings
        stacked-diode cascode. Benches at the 1 Hz setting set gmin and abstol to 1e-15.
      - The function bench prints the sink diode's Vds at every corner: 95 mV at ff_hot
        (3.2 UT at 70 C), 77 mV at ss_cold. The offset bench runs both settings with 30
-       samples. Not run yet: the crossing at ff, 70 C, 1.7 V.
+       samples. The headroom bench of ``make crossings`` keeps the sink diode and output
+       above 3 UT at every crossing, by 3.1 mV at least (ss_cold) and 5.3 mV at ff, 1.7 V,
+       70 C. It also finds the sink output cascode below 4 UT at the highest code with vout
+       at 0.2 V, by up to 67 mV; the design notes give why it stays, and
+       ``signoff/pending`` lists it.
    * - R4
      - medium
      - With the output cascode in triode the cutoff follows the incremental copy factor,
@@ -94,7 +104,7 @@ Findings
      - The pair is degenerated, but by D = 2.8 and not the 1.3 to 1.5 of the plan. R11
        gives the reason. The core runs at 150 nA a side.
      - The thd bench sweeps 0.2 to 1.6 Vpp and prints the 1 % point and the dynamic range
-       at every corner in CI: 0.73 Vpp and 78.2 dB at tt. The reach bench gives 16.2 kHz
+       at every corner in CI: 0.72 Vpp and 78.0 dB at tt. The reach bench gives 16.2 kHz
        at ss_hot against the 15 kHz target.
    * - R9
      - low
@@ -108,8 +118,8 @@ Findings
      - low
      - The plan's CPU estimate for a whole CI run did not add up.
      - The function bench runs 4 s, and each bench is timed.
-     - Bench times at tt are in ``runs/typical/bench_times_tt.csv``. The whole run's times
-       of each configuration are in ``runs/timing/``.
+     - ``make`` writes each bench's time to ``build/results/tt/bench_times_tt.csv``, and the
+       README quotes one whole run. The last CI run's time is in ``runs/timing/ci_run.txt``.
    * - R11
      - high
      - A lock-in demodulator delivers a full-wave rectified sine. At D = 1.4 the pair
@@ -126,3 +136,50 @@ Findings
        bench's symmetric sine reads −0.05 mV there, so the case holds for the plan's D.
        That copy is the planted fault ``tests/faults/short_degeneration.patch``, which the
        rectified row must catch in every ``signoff run``.
+   * - R12
+     - low
+     - The 1 % THD point was interpolated across the 0.6 to 0.8 Vpp step of the amplitude
+       grid, linearly in amplitude, and read about 0.01 Vpp high against a run with finer
+       steps near the point.
+     - The thd bench steps 0.05 Vpp from 0.6 to 0.9 Vpp, lists the amplitudes it ran in a
+       file that the post-processing reads, and interpolates log THD in log amplitude, which
+       is exact for a power law. ``signoff sim --at reference=1`` runs 0.01 Vpp steps with
+       three periods to settle and five to analyse.
+     - ``make thd-reference`` (``runs/thd/reference_tt.txt``): 0.7197 Vpp at tt. The bench's
+       grid gives 0.7207 Vpp at tt (``make``), 0.14 % above the reference; the old grid gave
+       0.7344 Vpp, 2.0 % above.
+       Known-answer tests in ``tests/test_measure.py``: power laws of order 2 and 3 on an
+       uneven, falling or shuffled grid are found to 1e-12, the first rising crossing is
+       taken, and the bench's grid picked out of the reference run's THD values lies within
+       1 % of the reference's point. The post-processing refuses a record whose length is not
+       the listed periods, and a list that does not match the records.
+   * - R13
+     - low
+     - In ngspice, res_high_po makes its full thermal noise, but the body of res_xhigh_po is
+       a voltage-dependent expression and is silent, so the coarse string's noise is missing
+       from ``.noise``.
+     - None to the netlists: the missing share is shown to be small. ``tools/make_dacs.py
+       --ideal-coarse`` writes a copy of the coarse DAC with each string piece as a plain
+       resistor of the same value, and the noise bench's comment says what ``.noise`` leaves
+       out.
+     - ``make noise-replica`` (``runs/noise_replica/summary.txt``), at tt: the noise row
+       reads 32.0774 uVrms with the kit's string and 32.0778 uVrms with the replica. The
+       string's share is 157 nVrms as plain resistors against 32 nVrms from the kit's contact
+       heads alone, and the replica's taps lie within 0.12 uV of the kit's. Not run: the
+       other corners.
+   * - R14
+     - low
+     - The main job needed NumPy 2.0 (``np.trapezoid``) while ``requirements.txt`` allowed
+       1.26. ``make`` rewrote a committed file of bench times, so a plain run dirtied the
+       tree. ``WORKERS`` did not bound the cores, because the offset bench's 30 samples ran
+       side by side inside one ``signoff sim``. The README did not say what ``make`` runs,
+       how long it takes, where its logs go, or what you need before the two set-up
+       commands.
+     - ``requirements.txt`` asks for NumPy 2.0 or later. Bench times and logs go to
+       ``build/results/``, and no committed file holds them. ``tools/results.py`` passes
+       ``-j`` to each ``signoff sim`` from a pool of ``WORKERS`` cores, the sampled bench
+       first. The README's set-up section names the prerequisites, the run, its time and
+       its logs.
+     - ``tests/test_results.py`` checks the core plan and the pool, which never hands out
+       more than ``WORKERS`` cores. The run of ``make WORKERS=2`` quoted in the README left
+       the tree clean except for ``runs/typical/results_tt.csv``.

@@ -1,6 +1,9 @@
 * ARTLE OTA core
 .subckt artle_ota vdd vss inp inn out vbp vkeep vdump vt1 vt2 vcasp
 
+* Names: T tail, IN input, MB and MO NMOS mirror input and output bottoms, MC and MT their cascodes, PI and PO PMOS mirror,
+* SKI SDI SKO SDO steering keep and dump (input, output), KC keep cascode, SB SC sink and its cascode, RD degeneration; L and R halves.
+
 * Left half: inn drives it, so its kept current sources into out
 
 * Tail, three units of the bias diode for 150 nA; long units keep tail mismatch (gm/ID 12) small

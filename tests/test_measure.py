@@ -1,6 +1,7 @@
 """ARTLE measurement tests."""
 
 import math
+import os
 import subprocess
 import sys
 
@@ -84,6 +85,17 @@ def test_read_table_honours_row_minimum(tmp_path):
     path = write_wrdata(tmp_path / "short.txt", [[1, 2]] * 4)
     with pytest.raises(MeasurementError, match="4 rows, at least 5"):
         measure.read_table(path, 2, min_rows=5)
+
+
+def test_read_table_skips_the_name_line(tmp_path):
+    path = tmp_path / "named.txt"
+    path.write_text("\n v-sweep v(vin) v(vout)\n 0.2 0.2 0.2001\n 0.3 0.3 0.3001\n")
+    table = measure.read_table(path, 3, skip_header=True)
+    print("table with names", table.tolist())
+    assert table.shape == (2, 3)
+    assert table[1, 2] == 0.3001
+    with pytest.raises(MeasurementError, match=":2: non-numeric"):
+        measure.read_table(path, 3)
 
 
 # cutoff_hz and gain_db
@@ -273,44 +285,102 @@ def test_thd_rejects(case, message):
 
 # amplitude_at_thd
 
-def exponential_thd(amplitude):
-    return 1e-3 * np.exp(np.asarray(amplitude) / 0.1)
+def power_thd(amplitude, order, crossing, limit=0.01):
+    return limit * (np.asarray(amplitude, dtype=float) / crossing) ** order
 
 
-def test_amplitude_at_thd_unsorted_input():
-    amplitude = np.array([0.3, 0.05, 0.2, 0.4, 0.1, 0.25])
-    value = measure.amplitude_at_thd(amplitude, exponential_thd(amplitude))
-    print(f"1 % THD at {value:.5g}")
-    assert value == pytest.approx(0.1 * math.log(10), rel=1e-9)
+UNEVEN_VPP = [0.2, 0.45, 0.6, 0.68, 0.77, 0.9, 1.3, 1.6]
+
+# THD in % of the tt reference run of the thd bench (runs/thd/reference_tt.txt)
+REFERENCE_VPP = [0.2, 0.4] + [round(0.6 + 0.01 * step, 2) for step in range(21)] + [0.85, 0.9, 1.0, 1.2, 1.6]
+REFERENCE_PCT = [0.0340345, 0.0691504, 0.168971, 0.192544, 0.221829, 0.257685, 0.300954, 0.352589,
+                 0.413352, 0.484044, 0.565329, 0.657726, 0.761577, 0.877026, 1.00403, 1.14235, 1.2916,
+                 1.45128, 1.62075, 1.79935, 1.98631, 2.18096, 2.38251, 3.46924, 4.63371, 7.00356,
+                 11.3731, 17.2599]
+BENCH_VPP = [0.2, 0.4, 0.6, 0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 1.0, 1.2, 1.6]
+
+
+@pytest.mark.parametrize("order", [2, 3])
+@pytest.mark.parametrize("arrangement", ["rising", "falling", "shuffled"])
+def test_amplitude_at_thd_power_law_is_exact(order, arrangement):
+    amplitude = np.array(UNEVEN_VPP)
+    if arrangement == "falling":
+        amplitude = amplitude[::-1]
+    elif arrangement == "shuffled":
+        amplitude = amplitude[[4, 0, 7, 2, 5, 1, 6, 3]]
+    value = measure.amplitude_at_thd(amplitude, power_thd(amplitude, order, 0.7321))
+    print(f"THD = k A^{order}, {arrangement}: 1 % at {value:.9g} Vpp")
+    assert value == pytest.approx(0.7321, rel=1e-12)
+
+
+@pytest.mark.parametrize("amplitude, crossing", [
+    ([0.5, 0.9, 1.2, 1.6], 0.7),
+    ([0.1, 0.2, 0.3, 0.5, 0.8], 0.65),
+    ([0.3, 0.35], 0.31),
+])
+def test_amplitude_at_thd_first_and_last_interval(amplitude, crossing):
+    for order in (2, 3):
+        value = measure.amplitude_at_thd(amplitude, power_thd(amplitude, order, crossing))
+        print(f"order {order}, crossing {crossing}: {value:.9g}")
+        assert value == pytest.approx(crossing, rel=1e-12)
 
 
 def test_amplitude_at_thd_other_limit():
-    amplitude = np.linspace(0.0, 0.5, 6)
-    value = measure.amplitude_at_thd(amplitude[::-1], exponential_thd(amplitude[::-1]), limit=0.03)
-    assert value == pytest.approx(0.1 * math.log(30), rel=1e-9)
+    amplitude = np.array(UNEVEN_VPP)[::-1]
+    value = measure.amplitude_at_thd(amplitude, power_thd(amplitude, 3, 1.1, 0.03), limit=0.03)
+    assert value == pytest.approx(1.1, rel=1e-12)
 
 
 def test_amplitude_at_thd_takes_first_rising_crossing():
     amplitude = [0.1, 0.2, 0.3, 0.4, 0.5]
     early = measure.amplitude_at_thd(amplitude, [0.001, 0.1, 0.001, 0.002, 0.1])
     late = measure.amplitude_at_thd(amplitude, [0.001, 0.002, 0.003, 0.001, 0.1])
-    print(f"early crossing {early:.4g}, late crossing {late:.4g}")
-    assert early == pytest.approx(0.15, rel=1e-9)
-    assert late == pytest.approx(0.45, rel=1e-9)
+    print(f"early crossing {early:.6g}, late crossing {late:.6g}")
+    assert early == pytest.approx(0.1 * math.sqrt(2.0), rel=1e-12)
+    assert late == pytest.approx(0.4 * math.sqrt(1.25), rel=1e-12)
+
+
+def test_amplitude_at_thd_bench_grid_against_reference():
+    # The bench's 0.05 Vpp grid must lie within 1 % of the 0.01 Vpp reference
+    reference = measure.amplitude_at_thd(REFERENCE_VPP, np.array(REFERENCE_PCT) / 100)
+    chosen = [REFERENCE_VPP.index(vpp) for vpp in BENCH_VPP]
+    bench = measure.amplitude_at_thd(BENCH_VPP, np.array(REFERENCE_PCT)[chosen] / 100)
+    print(f"reference {reference:.6g} Vpp, bench grid {bench:.6g} Vpp, "
+          f"{100 * (bench / reference - 1):+.3f} %")
+    assert reference == pytest.approx(0.719701, abs=1e-6)
+    assert bench == pytest.approx(reference, rel=0.01)
 
 
 @pytest.mark.parametrize("amplitude, values, message", [
     ([0.1, 0.2, 0.3], [0.02, 0.03, 0.05], "already 0.02 at the smallest amplitude 0.1"),
     ([0.3, 0.2, 0.1], [0.05, 0.03, 0.02], "already 0.02 at the smallest amplitude 0.1"),
     ([0.1, 0.2, 0.3], [0.001, 0.002, 0.005], "never reaches 0.01"),
-    ([0.1, 0.2, 0.3], [0.001, 0.002], "points but"),
+    ([0.3, 0.1, 0.2], [0.005, 0.001, 0.002], "never reaches 0.01"),
+    ([0.1, 0.2, 0.3], [0.001, 0.002], "3 points but THD values has 2"),
+    ([0.1, 0.2], [0.001, 0.002, 0.05], "2 points but THD values has 3"),
     ([0.1, 0.2, 0.2], [0.001, 0.002, 0.05], "0.2 appears more than once"),
+    ([0.2, 0.1, 0.2], [0.05, 0.001, 0.002], "0.2 appears more than once"),
+    ([0.1, math.nan, 0.3], [0.001, 0.002, 0.05], "amplitudes has NaN or inf at index 1"),
+    ([0.1, 0.2, 0.3], [0.001, math.nan, 0.05], "THD values has NaN or inf at index 1"),
+    ([0.1, 0.2, math.inf], [0.001, 0.002, 0.05], "amplitudes has NaN or inf at index 2"),
     ([0.1], [0.001], "at least 2"),
-    ([0.1, 0.2], [0.0, 0.05], "must be positive"),
+    ([0.1, 0.2], [0.0, 0.05], "THD values must be positive"),
+    ([0.0, 0.2, 0.4], [0.001, 0.002, 0.05], "amplitudes must be positive, index 0 is 0"),
+    ([0.2, -0.1, 0.4], [0.001, 0.002, 0.05], "amplitudes must be positive, index 1 is -0.1"),
+    ([[0.1, 0.2], [0.3, 0.4]], [0.001, 0.05], "one-dimensional"),
+    (["0.1", "high"], [0.001, 0.05], "not numeric"),
 ])
 def test_amplitude_at_thd_rejects(amplitude, values, message):
-    with pytest.raises(MeasurementError, match=message):
+    with pytest.raises(MeasurementError, match=message) as error:
         measure.amplitude_at_thd(amplitude, values)
+    print("rejected:", error.value)
+
+
+@pytest.mark.parametrize("limit", [0.0, -0.01, math.nan])
+def test_amplitude_at_thd_rejects_limit(limit):
+    amplitude = np.array(UNEVEN_VPP)
+    with pytest.raises(MeasurementError, match="limit must be positive"):
+        measure.amplitude_at_thd(amplitude, power_thd(amplitude, 2, 0.7), limit=limit)
 
 
 # worst
@@ -407,3 +477,159 @@ wrdata tran.txt v(b)
     print(result.stdout.strip())
     assert result.returncode == 0, result.stderr
     assert float(result.stdout.split("=")[1]) == pytest.approx(math.sqrt(0.0005), rel=0.01)
+
+
+# thd bench post-processing
+
+def thd_bench_folder(path, amplitudes, settle=1, analysed=2, crossing=0.7321, order=3):
+    frequency, samples = 9.86631, 128
+    freq = log_grid(0.01, 1e5, 20)
+    write_wrdata(path / "thd_ac.txt", np.column_stack([freq, first_order(freq, 5 * frequency)]))
+    (path / "thd_fin.txt").write_text(f"{frequency!r}\n")
+    (path / "thd_noise.txt").write_text("3.2e-05\n")
+    (path / "thd_periods.txt").write_text(f"{settle} {analysed}\n")
+    (path / "thd_amplitudes.txt").write_text("\n" + "".join(f"{vpp}\n" for vpp in amplitudes))
+    for index, vpp in enumerate(amplitudes):
+        third = float(power_thd(vpp, order, crossing)) * vpp / 2
+        time, signal = sine_record(frequency, samples, analysed, [vpp / 2, 0.0, third],
+                                   lead_periods=settle, offset=0.4)
+        write_wrdata(path / f"thd_{index}.txt", np.column_stack([time, signal]))
+    return path
+
+
+def run_post(folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, "benches/post.py", "thd"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+
+
+def test_post_thd_reads_the_amplitude_list(tmp_path):
+    for name, amplitudes, settle, analysed in (("bench", BENCH_VPP, 1, 2),
+                                               ("reference", REFERENCE_VPP, 3, 5)):
+        folder = tmp_path / name
+        folder.mkdir()
+        thd_bench_folder(folder, amplitudes, settle, analysed)
+        result = run_post(folder)
+        print(name, result.stdout.splitlines()[-2:])
+        assert result.returncode == 0, result.stderr
+        figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+        assert len([name for name in figures if name.startswith("thd_")]) == len(amplitudes)
+        assert float(figures["thd_0p75vpp_pct"]) == pytest.approx(100 * 0.01 * (0.75 / 0.7321) ** 3,
+                                                                  rel=1e-5)
+        assert float(figures["vpp_1pct"]) == pytest.approx(0.7321, rel=1e-5)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("no list", "thd_amplitudes.txt: no such file"),
+    ("empty list", "thd_amplitudes.txt: empty file"),
+    ("two columns", "thd_amplitudes.txt:3: 2 columns, expected 1"),
+    ("word", "thd_amplitudes.txt:4: non-numeric"),
+    ("short list", "lists 11 amplitudes, but there are 12 records"),
+    ("missing record", "lists 12 amplitudes, but there are 11 records"),
+    ("repeated", "0.7 appears more than once"),
+    ("no periods", "thd_periods.txt: no such file"),
+    ("half period", "1.5 periods to settle and 2 to analyse, but whole"),
+    ("no settling", "0 periods to settle and 3 to analyse, but whole"),
+    ("other periods", "thd_0.txt: record spans 3.0000 periods, expected 8"),
+])
+def test_post_thd_rejects(tmp_path, case, message):
+    folder = thd_bench_folder(tmp_path, BENCH_VPP)
+    listing = folder / "thd_amplitudes.txt"
+    lines = listing.read_text().splitlines(keepends=True)
+    if case == "no list":
+        listing.unlink()
+    elif case == "empty list":
+        listing.write_text("\n")
+    elif case == "two columns":
+        listing.write_text("".join(lines[:2]) + "0.4 0.6\n" + "".join(lines[4:]))
+    elif case == "word":
+        lines[3] = "0.6x\n"
+        listing.write_text("".join(lines))
+    elif case == "short list":
+        listing.write_text("".join(lines[:-1]))
+    elif case == "missing record":
+        (folder / "thd_11.txt").unlink()
+    elif case == "repeated":
+        lines[6] = "0.7\n"
+        listing.write_text("".join(lines))
+    elif case == "no periods":
+        (folder / "thd_periods.txt").unlink()
+    elif case == "half period":
+        (folder / "thd_periods.txt").write_text("1.5 2\n")
+    elif case == "no settling":
+        (folder / "thd_periods.txt").write_text("0 3\n")
+    elif case == "other periods":
+        (folder / "thd_periods.txt").write_text("3 5\n")
+    result = run_post(folder)
+    print(f"{case}: {result.stderr.strip().splitlines()[-1]}")
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert "vpp_1pct" not in result.stdout
+
+
+# headroom bench post-processing
+
+def headroom_folder(path, low_node=None, low_by=0.0):
+    """Write the five headroom tables with every branch 0.2 V above its need at 27 C."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import post
+    thermal = post.BOLTZMANN_OVER_CHARGE * 300.15
+    vin = np.linspace(0.2, 0.6, 5)
+    # Raise each branch's upper node until every branch has 0.2 V to spare
+    level = {}
+    for _ in range(len(post.HEADROOM_BRANCHES)):
+        for _, upper, lower, count in post.HEADROOM_BRANCHES:
+            floor = (level.get(lower, 0.0) if lower else 0.0) + count * thermal + 0.2
+            level[upper] = max(level.get(upper, 0.0), floor)
+            if lower:
+                level.setdefault(lower, 0.0)
+    nodes = {"vin": vin, **{node: np.full(5, value) for node, value in level.items()}}
+    if low_node:
+        nodes[low_node] = nodes[low_node] - low_by
+    names = list(nodes)
+    for setting in post.HEADROOM_SETTINGS:
+        header = " v-sweep " + " ".join("v(" + name + ")" for name in names)
+        rows = [" " + " ".join(f"{value:.9g}" for value in [vin[i]] + [nodes[n][i] for n in names])
+                for i in range(5)]
+        (path / f"headroom_{setting}.txt").write_text(header + "\n" + "\n".join(rows) + "\n")
+    return path
+
+
+def run_headroom(folder, temperature="27"):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_TEMP=temperature)
+    return subprocess.run([sys.executable, "benches/post.py", "headroom"], cwd=ROOT,
+                          env=environment, capture_output=True, text=True)
+
+
+def test_post_headroom_finds_the_least_margin(tmp_path):
+    folder = headroom_folder(tmp_path, "xfilter.xcore.xota.sx", 0.25)
+    result = run_headroom(folder)
+    print(result.stdout.splitlines()[-2:])
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert float(figures["margin_least_mv"]) < 0
+    assert float(figures["least_sink_mv"]) == pytest.approx(float(figures["margin_least_mv"]))
+    assert float(figures["least_core_mv"]) > 0
+    assert "least margin: sink_diode" in result.stdout
+
+
+@pytest.mark.parametrize("case, message", [
+    ("no temperature", "SIGNOFF_TEMP is not set"),
+    ("missing node", "headroom_lowest.txt has no v(xfilter.xcore.xota.sx)"),
+    ("missing table", "headroom_highest.txt: cannot be read"),
+])
+def test_post_headroom_rejects(tmp_path, case, message):
+    folder = headroom_folder(tmp_path)
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_TEMP="27")
+    if case == "no temperature":
+        del environment["SIGNOFF_TEMP"]
+    elif case == "missing node":
+        path = folder / "headroom_lowest.txt"
+        path.write_text(path.read_text().replace("v(xfilter.xcore.xota.sx)", "v(other)"))
+    else:
+        (folder / "headroom_highest.txt").unlink()
+    result = subprocess.run([sys.executable, "benches/post.py", "headroom"], cwd=ROOT,
+                            env=environment, capture_output=True, text=True)
+    print("rejected:", result.stderr.strip().splitlines()[-1:])
+    assert result.returncode != 0
+    assert message in result.stderr

@@ -10,11 +10,7 @@ import time
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from artle import measure, spice  # noqa: E402
-
-sys.path.insert(0, str(ROOT / "tools"))
-
-import settings  # noqa: E402
+from artle import measure, settings, spice  # noqa: E402
 
 SINK_NODE = "xfilter.xcore.xota.sn"
 DIODE_NODE = "xfilter.xcore.xota.sx"
@@ -33,21 +29,18 @@ def codes():
 def deck(corner, code):
     coarse, fine, select = code
     start, stop, step = SWEEP
-    return (
-        f"* ARTLE DC sweep\n{spice.header(corner)}{spice.cell_includes()}"
-        f".include {ROOT / 'benches' / 'fixture.spice'}\n"
-        ".option gmin=1e-15 abstol=1e-15 reltol=1e-4\n"
-        "Vsupply vdd 0 {vdd}\n"
-        "Vsource source 0 dc 0.4\n"
-        "Xfixture vdd 0 source vin vout ibias artle_fixture\n"
-        "Xcodes vdd 0 c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 sel artle_codes "
-        f"coarse={coarse} fine={fine} select={select}\n"
-        "Xfilter vdd 0 vin vout ibias c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 sel artle\n"
-        ".control\nset num_threads=1\nset numdgt=12\n"
-        f"dc Vsource {start} {stop} {step}\n"
-        f"wrdata sweep.txt v(vin) v(vout) v({SINK_NODE}) v({DIODE_NODE}) v({TAIL_NODE}) v(vdd)\n"
-        ".endc\n.end\n"
-    )
+    lines = [
+        ".option gmin=1e-15 abstol=1e-15 reltol=1e-4",
+        *spice.filter_lines(coarse, fine, select),
+        ".control",
+        "set num_threads=1",
+        "set numdgt=12",
+        f"dc Vsource {start} {stop} {step}",
+        f"wrdata sweep.txt v(vin) v(vout) v({SINK_NODE}) v({DIODE_NODE}) v({TAIL_NODE}) v(vdd)",
+        ".endc",
+        ".end",
+    ]
+    return "* ARTLE DC sweep\n" + spice.header(corner) + spice.top_includes() + "\n".join(lines) + "\n"
 
 
 def sweep(corner, name, code):

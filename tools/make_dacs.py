@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 """ARTLE string DAC generator."""
 
+import argparse
 import math
 import pathlib
 import sys
+import textwrap
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -15,7 +17,12 @@ COARSE_CASCODE_FRACTION = 1 / 6
 COARSE_STRING_OHM = 1.8e6
 COARSE_WIDTH = 1.41
 
-# Fine DAC figures, offsets below vt1 for codes 30 down to 0
+# Fine DAC figures, offsets below vt1 for codes 30 down to 0. No derivation of the offsets is
+# recorded, so take them as set by hand. Code 31 is vt1 itself, and the offsets space the cutoff
+# in equal ratios of about 3.1 % a code along the incremental copy curve, which steepens with the
+# offset, so the steps shrink from 22.4 mV to 2.9 mV. A tt sweep of vt1 - vt2 at coarse 21 and
+# 50 pF puts exactly equal ratios between the same ends 0.1 to 1.6 mV above these values, and the
+# code map gives fine steps of 2.4 to 3.5 % (runs/codemap/summary.txt).
 FINE_OFFSETS_MV = [
     22.4, 37.0, 47.9, 56.7, 64.5, 71.8, 78.4, 84.3, 90.1, 95.5, 100.9,
     105.6, 110.3, 114.9, 119.4, 123.6, 127.6, 131.6, 135.4, 139.3, 142.9,
@@ -52,6 +59,20 @@ MIN_LENGTH_UM = 0.5
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
+POLY_CAP_CELL = "sky130_fd_pr__model__parasitic__cap_p2ps"
+
+# Netlist inputs, named in each netlist's header
+COARSE_INPUTS = [
+    "COARSE_CENTER_FRACTION", "COARSE_SPAN_FRACTION", "COARSE_TAP_SEGMENTS", "COARSE_CASCODE_FRACTION",
+    "COARSE_STRING_OHM", "COARSE_WIDTH", "XHIGH_SHEET_OHM", "XHIGH_HEAD_OHM_UM", "XHIGH_HEAD_TEMPCO",
+    "XHIGH_SUBSTRATE", "SIZING_CELSIUS", "SIZING_VDD", "GRID_UM", "MIN_LENGTH_UM", "PASS_SIZE",
+    "INVERTER_N_SIZE", "INVERTER_P_SIZE", "WIRE_FARAD",
+]
+FINE_INPUTS = [
+    "FINE_OFFSETS_MV", "FINE_STRING_AMPERE", "FINE_WIDTH", "HIGH_SHEET_OHM", "HIGH_HEAD_SHEET_OHM",
+    "HIGH_BODY_TEMPCO", "SIZING_CELSIUS", "GRID_UM", "MIN_LENGTH_UM", "SINK_SIZE", "PASS_SIZE",
+    "INVERTER_N_SIZE", "INVERTER_P_SIZE", "WIRE_FARAD",
+]
 
 
 def temperature_factor(tempco, celsius):
@@ -150,7 +171,7 @@ def pass_tree(prefix, leaves, bits, output, reason):
 
 
 def coarse_string():
-    """Pieces from vdd down to vss as (high node, low node, length, reason)."""
+    """Pieces from vdd down to vss as (high node, low node, length, low node volt, reason)."""
     bottom = COARSE_CENTER_FRACTION - COARSE_SPAN_FRACTION / 2
     top = COARSE_CENTER_FRACTION + COARSE_SPAN_FRACTION / 2
     if not 0 < COARSE_CASCODE_FRACTION < bottom < top < 1:
@@ -172,13 +193,14 @@ def coarse_string():
     # One piece per untapped section, as the kit sets no maximum length on res_xhigh_po
     def section(high, low, fraction, low_fraction, reason):
         ohm = string_ohm * fraction
-        length = length_for("xhigh", COARSE_WIDTH, ohm, SIZING_VDD * low_fraction)
-        return high, low, length, f"{reason}, {ohm / 1e3:.1f} kohm"
+        low_volt = SIZING_VDD * low_fraction
+        length = length_for("xhigh", COARSE_WIDTH, ohm, low_volt)
+        return high, low, length, low_volt, f"{reason}, {ohm / 1e3:.1f} kohm"
 
     # Assembly from the top
     pieces = [section("vdd", f"tap{COARSE_TAP_SEGMENTS}", 1 - top, top, "section above the taps")]
     for index in range(COARSE_TAP_SEGMENTS, 0, -1):
-        pieces.append((f"tap{index}", f"tap{index - 1}", segment_length,
+        pieces.append((f"tap{index}", f"tap{index - 1}", segment_length, tap_volt(index - 1),
                        f"one tap pitch, {segment_ohm / 1e3:.3f} kohm"))
     pieces.append(section("tap0", "vcasp", bottom - COARSE_CASCODE_FRACTION, COARSE_CASCODE_FRACTION,
                           "between tap0 and vcasp"))
@@ -189,20 +211,54 @@ def coarse_string():
 def resistor_lines(prefix, kind, width, pieces):
     cell = resistor_cell(kind, width)
     return [f"X{prefix}{index} {high} {low} vss {cell} l={length:.3f} $ {reason}"
-            for index, (high, low, length, reason) in enumerate(pieces)]
+            for index, (high, low, length, _, reason) in enumerate(pieces)]
 
 
-def coarse_netlist():
+def ideal_lines(prefix, width, pieces):
+    """res_xhigh_po pieces as plain resistors of the same value, with the kit's end capacitors."""
+    lines = []
+    for index, (high, low, length, low_volt, reason) in enumerate(pieces):
+        ohm = resistance("xhigh", width, length, low_volt)
+        lines.append(f"R{prefix}{index} {high} {low} {ohm:.7g} $ {reason}")
+
+        # Keep the kit's poly capacitance, half at each end on the drawn width less 0.056 um
+        for end, node in (("a", high), ("b", low)):
+            lines.append(f"X{prefix}{index}{end} {node} vss {POLY_CAP_CELL} w={width - 0.056:g} "
+                         f"l={length + 2.08:.3f} m=0.5")
+    return lines
+
+
+def input_lines(names, command="make dacs"):
+    """Comment lines that give the generator constants a netlist was typed out from."""
+    lines = [f"* Edit tools/make_dacs.py and run {command}, not this file. Generator inputs:"]
+    for name in names:
+        text = f"*   {name} = {globals()[name]!r}"
+        lines.extend(textwrap.wrap(text, 100, subsequent_indent="*     ", break_on_hyphens=False))
+    return lines
+
+
+def coarse_netlist(ideal=False):
     bits = [f"b{i}" for i in range(6)]
     codes = 2 ** len(bits)
     if COARSE_TAP_SEGMENTS < codes - 1:
         raise ValueError(f"{COARSE_TAP_SEGMENTS} tap segments cannot serve {codes} codes")
     pieces = coarse_string()
-    total = sum(resistance("xhigh", COARSE_WIDTH, length) for _, _, length, _ in pieces)
+    total = sum(resistance("xhigh", COARSE_WIDTH, length) for _, _, length, _, _ in pieces)
     print(f"coarse: {len(pieces)} pieces, string {total / 1e6:.4f} Mohm")
 
+    if ideal:
+        title = "* ARTLE coarse DAC with an ideal string, generated by tools/make_dacs.py --ideal-coarse"
+        string = [
+            f"* Plain resistors with the res_xhigh_po values at {SIZING_CELSIUS:g} C and the taps' nominal",
+            "* voltages, so .noise sees the body's thermal noise. Valid at tt only, for the noise replica run.",
+            *ideal_lines("r", COARSE_WIDTH, pieces),
+        ]
+    else:
+        title = "* ARTLE coarse DAC, generated by tools/make_dacs.py"
+        string = resistor_lines("r", "xhigh", COARSE_WIDTH, pieces)
     return [
-        "* ARTLE coarse DAC, generated by tools/make_dacs.py",
+        title,
+        *input_lines(COARSE_INPUTS, "make noise-replica" if ideal else "make dacs"),
         "",
         ".subckt artle_coarse_dac vdd vss b0 b1 b2 b3 b4 b5 vkeep vdump vcasp",
         "",
@@ -210,7 +266,7 @@ def coarse_netlist():
         *inverters(bits),
         "",
         f"* Resistor string, w = {COARSE_WIDTH} um throughout for matching",
-        *resistor_lines("r", "xhigh", COARSE_WIDTH, pieces),
+        *string,
         "",
         f"* Keep tree, code k selects tap {COARSE_TAP_SEGMENTS} - k",
         *pass_tree("keep", [f"tap{COARSE_TAP_SEGMENTS - k}" for k in range(codes)], bits, "vkeep",
@@ -237,7 +293,7 @@ def fine_string():
         step = offsets[codes - code] - offsets[codes - 1 - code]
         ohm = step * 1e-3 / FINE_STRING_AMPERE
         length = length_for("high", FINE_WIDTH, ohm)
-        pieces.append((high, f"tap{code - 1}", length, f"{step:.1f} mV step, {ohm / 1e3:.1f} kohm"))
+        pieces.append((high, f"tap{code - 1}", length, 0.0, f"{step:.1f} mV step, {ohm / 1e3:.1f} kohm"))
     return pieces
 
 
@@ -247,12 +303,13 @@ def fine_netlist():
     if len(FINE_OFFSETS_MV) != codes - 1:
         raise ValueError(f"need {codes - 1} offsets, got {len(FINE_OFFSETS_MV)}")
     pieces = fine_string()
-    total = sum(resistance("high", FINE_WIDTH, length) for _, _, length, _ in pieces)
+    total = sum(resistance("high", FINE_WIDTH, length) for _, _, length, _, _ in pieces)
     print(f"fine: {len(pieces)} pieces, string {total / 1e6:.4f} Mohm")
 
     leaves = [f"tap{code}" for code in range(codes - 1)] + ["vt1"]
     return [
         "* ARTLE fine DAC, generated by tools/make_dacs.py",
+        *input_lines(FINE_INPUTS),
         "",
         ".subckt artle_fine_dac vdd vss b0 b1 b2 b3 b4 vt1 vt2 vbn",
         "",
@@ -277,11 +334,26 @@ def fine_netlist():
     ]
 
 
+def write(path, lines):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    print(f"wrote {path.relative_to(ROOT) if path.is_absolute() else path}")
+
+
 def main():
-    for name, build in (("artle_coarse_dac", coarse_netlist), ("artle_fine_dac", fine_netlist)):
-        path = ROOT / "spice" / f"{name}.spice"
-        path.write_text("\n".join(build()) + "\n")
-        print(f"wrote {path.relative_to(ROOT)}")
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--ideal-coarse", metavar="FOLDER", type=pathlib.Path,
+                        help="write only a coarse DAC whose string is plain resistors, into FOLDER")
+    args = parser.parse_args()
+
+    # Write the noise replica alone
+    if args.ideal_coarse:
+        write(args.ideal_coarse / "artle_coarse_dac.spice", coarse_netlist(ideal=True))
+        return 0
+
+    # Write both DACs into spice/
+    write(ROOT / "spice" / "artle_coarse_dac.spice", coarse_netlist())
+    write(ROOT / "spice" / "artle_fine_dac.spice", fine_netlist())
     return 0
 
 

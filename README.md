@@ -20,21 +20,23 @@ plus the 2 pF sampling load of the next stage's ADC.
 ## Block diagram
 
 ```
-                        ibias (50 nA drawn from the pin)
+                 ibias (50 nA drawn from the pin, on the PMOS diode in artle_bias)
                           |
-                    +------------+  vbp, vt1, fine string bias
-                    | artle_bias |-------------------------+
-                    +------------+                         |
- coarse[5:0] --> +------------------+  vkeep, vdump, vcasp |
-                 | artle_coarse_dac |----------------+     |
-                 +------------------+                |     |
- fine[4:0] ----> +------------------+  vt2 below vt1 |     |
-                 | artle_fine_dac   |----------+     |     |
-                 +------------------+          v     v     v
- vin (10 kohm source) --------------------> inp +-----------+
-                                       +--> inn | artle_ota |out--+--> vout (2 pF ADC load)
-                                       |        +-----------+     |
-                                       +--------------------------+
+                          +-------------------------------------+ ibias, as vbp
+                          |                                     |
+                    +------------+  vt1, vbn (fine string bias) |
+                    | artle_bias |-------------------------+    |
+                    +------------+                         |    |
+ coarse[5:0] --> +------------------+  vkeep, vdump, vcasp |    |
+                 | artle_coarse_dac |----------------+     |    |
+                 +------------------+                |     |    |
+ fine[4:0] ----> +------------------+  vt2 below vt1 |     |    |
+                 | artle_fine_dac   |----------+     |     |    |
+                 +------------------+          v     v     v    v
+ vin (10 kohm source) --------------------> inp +----------------+
+                                       +--> inn |   artle_ota    |out--+--> vout (2 pF ADC load)
+                                       |        +----------------+     |
+                                       +-------------------------------+
  csel ------------------------------------> artle_cap_bank (5 pF, plus 45 pF by a transmission gate) on vout
 ```
 
@@ -60,14 +62,14 @@ the run of `make` (`runs/typical/results_tt.csv`). The corner columns are the ru
 | Gain error, 1 kHz setting (gain_1khz) | within ±0.5 dB | −0.006 dB | −0.007 dB | −0.006 dB | −0.005 dB |
 | Offset sigma, 1 Hz setting (offset_1hz) | at most 3 mV | 2.16 mV | 2.38 mV | 2.36 mV | 2.13 mV |
 | Offset sigma, 1 kHz setting (offset_1khz) | at most 3 mV | 2.13 mV | 2.35 mV | 2.23 mV | 1.92 mV |
-| 1 % THD input, 50 Hz setting (thd_50hz) | at least 0.4 Vpp | 0.73 Vpp | 0.74 Vpp | 0.71 Vpp | 0.72 Vpp |
+| 1 % THD input, 50 Hz setting (thd_50hz) | at least 0.4 Vpp | 0.72 Vpp | 0.72 Vpp | 0.69 Vpp | 0.70 Vpp |
 | Noise, 10 mHz to 10 kHz, 50 Hz setting (noise_50hz) | at most 200 uVrms | 32.1 uVrms | 32.4 uVrms | 34.6 uVrms | 33.0 uVrms |
 | Supply power, worst code (power) | at most 10 uW | 4.06 uW | 3.50 uW | 3.52 uW | 4.78 uW |
 | Ripple attenuation at 10 Hz, 1 Hz setting (function_tt) | at least 17 dB | 20.3 dB | 19.0 dB | 13.5 dB | 18.7 dB |
 | DC error after power-up, 1 Hz setting (function) | within ±5 mV | −0.09 mV | −0.08 mV | −0.42 mV | −0.78 mV |
 | DC error, rectified ripple, 1 Hz setting (function_rectified) | within ±5 mV | 1.24 mV | 1.04 mV | 0.39 mV | 0.78 mV |
 | Loop phase margin, highest cutoff (stability) | at least 60 deg | 69.5 deg | 72.6 deg | 71.4 deg | 64.6 deg |
-| Dynamic range, 50 Hz setting (dr_50hz, stretch) | at least 70 dB | 78.2 dB | 78.1 dB | 77.2 dB | 77.7 dB |
+| Dynamic range, 50 Hz setting (dr_50hz, stretch) | at least 70 dB | 78.0 dB | 78.0 dB | 76.9 dB | 77.5 dB |
 | Offset sigma, both settings (stretch) | at most 1.5 mV | missed, 2.16 mV | | | |
 
 The specification states offset, power and the ripple attenuation at tt alone, and
@@ -80,6 +82,38 @@ after extraction.
 
 The model's agreement with the transistors (model_fc) has no figure yet, because the model
 is not built. `signoff/pending` lists it with every other open item.
+
+### Crossings
+
+The locked corners hold process, supply, temperature and passives together. `make crossings`
+runs the benches that show each block's behaviour (reach, gain, stability, thd, noise,
+function, rectified and a headroom bench) at the crossings that the specification's ranges
+also allow, with the settings chosen at tt, and maps every fine code at coarse 21 there
+(`runs/crossings/summary.txt`, from `benches/crossings.toml`, which CI does not run). Every
+row of the specification is met at every crossing. The ripple row is judged at tt alone, as
+above; its figures here are 19.0, 10.5, 15.5 and 22.4 dB.
+
+| Figure | ss, 1.7 V, 0 C, slow passives (ss_cold) | ff, 1.7 V, 70 C, fast passives | ss, 1.7 V, 0 C, fast passives | ff, 1.9 V, 70 C, slow passives |
+|---|---|---|---|---|
+| Lowest cutoff, 50 pF (at most 1 Hz) | 0.103 Hz | 0.687 Hz | 0.278 Hz | 0.093 Hz |
+| Highest cutoff, 5 pF (at least 10 kHz) | 16.2 kHz | 25.4 kHz | 27.2 kHz | 15.5 kHz |
+| 1 % THD input, 50 Hz setting (at least 0.4 Vpp) | 0.72 Vpp | 0.70 Vpp | 0.74 Vpp | 0.69 Vpp |
+| Noise, 50 Hz setting (at most 200 uVrms) | 32.4 uVrms | 33.5 uVrms | 30.0 uVrms | 35.3 uVrms |
+| Loop phase margin (at least 60 deg) | 72.6 deg | 65.0 deg | 65.0 deg | 72.4 deg |
+| DC error after power-up, 1 Hz setting (within ±5 mV) | −0.08 mV | −0.41 mV | −0.07 mV | −0.94 mV |
+| DC error, rectified ripple (within ±5 mV) | 1.04 mV | 0.90 mV | 2.06 mV | −0.23 mV |
+| Sink diode above 3 UT, least | 3.1 mV | 5.3 mV | 3.4 mV | 3.2 mV |
+| Sink output cascode above 4 UT, least | −19 mV | −66 mV | −19 mV | −67 mV |
+| Fine range at coarse 21, 50 pF | 3.55 times | 1.88 times | 2.02 times | 3.11 times |
+| Largest fine step at coarse 21 | 4.7 % | 2.4 % | 2.5 % | 4.0 % |
+
+Every branch of the OTA, the bias block and the DACs but the sink keeps at least 76 mV above
+4 UT, and the sink diode stays above 3 UT by 3.1 mV at least. The sink output cascode does not: at the highest code (150 nA kept) with vout at
+0.2 V, the self-biased sink holds its bottom stack's drain too high for the cascode, which
+drops into triode, so vout − vin grows to 1.3 mV there at worst. `signoff/pending` lists it, and
+`doc/design_notes.rst` gives the reason it stays. At code 0, below every setting, vout − vin
+reaches −8.6 mV at the ends of the input range at ff, 1.9 V, 70 C with slow passives, where
+the kept current is smallest; the 1 Hz setting stays within 1.2 mV.
 
 ### Settings
 
@@ -112,12 +146,22 @@ inverters.
 
 ## Set-up and use
 
-On a fresh machine, the first command installs what the project uses and runs the main
-job (every bench at tt through `signoff sim`, then the results table). The second runs the
-tests and the sign-off of each configuration in `signoff/`, which is what CI runs.
+Before the two commands below, you must have ngspice 45 and `signoff` on `PATH`, `PDK_ROOT`
+set to a folder that holds `sky130A`, and Python 3.11 or later with pip. On a fresh machine,
+the first command installs the Python packages (and make and patch by apt-get, where they are
+missing), checks the rest, and runs the main job. The second runs the tests and the sign-off
+of each configuration in `signoff/`, which is what CI runs.
 
     bash .ci/setup && make
     make test
+
+`make` runs every bench of `signoff/artle.toml` at tt through `signoff sim` and writes the
+results table `runs/typical/results_tt.csv`. It uses at most `WORKERS` cores at once (4
+unless you set it). The offset bench, whose 30 mismatch samples run side by side, starts
+first on all of them, and the other benches then take one core each. One run of
+`make WORKERS=2` took 360 s (6 min) on 2 cores. Each bench's log and `signoff sim`
+folder, and the bench times (`bench_times_tt.csv`), go to `build/results/tt/`. `make corners`
+writes the same under `build/results/CORNER/`.
 
 Other targets record longer runs under `runs/`:
 
@@ -128,6 +172,9 @@ Other targets record longer runs under `runs/`:
 | `make settings` | the three settings from the code map | `benches/settings.spice` |
 | `make fine-range` | every fine code at coarse 21 at ss_cold and ff_hot | `runs/codemap/` |
 | `make corners` | every bench at ss_cold, ss_hot and ff_hot | `runs/corners/` |
+| `make crossings` | chosen benches, a headroom bench and the fine range at the four crossings (about 11 min on 6 cores) | `runs/crossings/` |
+| `make thd-reference` | the thd bench with 0.01 Vpp steps and longer records, tt (about 12 min on 1 core) | `runs/thd/` |
+| `make noise-replica` | the noise bench with the coarse string as plain resistors, tt | `runs/noise_replica/` |
 | `make dc-sweep` | vin from 0.2 to 0.6 V at the 1 Hz setting and code 0, with vout − vin, the sink diode and the input tail | `runs/r2/` |
 | `make dacs` | the two DAC netlists | `spice/` |
 
