@@ -497,9 +497,12 @@ def thd_bench_folder(path, amplitudes, settle=1, analysed=2, crossing=0.7321, or
     return path
 
 
-def run_post(folder):
+def run_post(folder, bench="thd", temperature=None):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, "benches/post.py", "thd"], cwd=ROOT, env=environment,
+    environment.pop("SIGNOFF_TEMP", None)
+    if temperature is not None:
+        environment["SIGNOFF_TEMP"] = temperature
+    return subprocess.run([sys.executable, "benches/post.py", bench], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
 
 
@@ -595,15 +598,9 @@ def headroom_folder(path, low_node=None, low_by=0.0):
     return path
 
 
-def run_headroom(folder, temperature="27"):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_TEMP=temperature)
-    return subprocess.run([sys.executable, "benches/post.py", "headroom"], cwd=ROOT,
-                          env=environment, capture_output=True, text=True)
-
-
 def test_post_headroom_finds_the_least_margin(tmp_path):
     folder = headroom_folder(tmp_path, "xfilter.xcore.xota.sx", 0.25)
-    result = run_headroom(folder)
+    result = run_post(folder, "headroom", "27")
     print(result.stdout.splitlines()[-2:])
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
@@ -620,16 +617,12 @@ def test_post_headroom_finds_the_least_margin(tmp_path):
 ])
 def test_post_headroom_rejects(tmp_path, case, message):
     folder = headroom_folder(tmp_path)
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_TEMP="27")
-    if case == "no temperature":
-        del environment["SIGNOFF_TEMP"]
-    elif case == "missing node":
+    if case == "missing node":
         path = folder / "headroom_lowest.txt"
         path.write_text(path.read_text().replace("v(xfilter.xcore.xota.sx)", "v(other)"))
-    else:
+    elif case == "missing table":
         (folder / "headroom_highest.txt").unlink()
-    result = subprocess.run([sys.executable, "benches/post.py", "headroom"], cwd=ROOT,
-                            env=environment, capture_output=True, text=True)
+    result = run_post(folder, "headroom", None if case == "no temperature" else "27")
     print("rejected:", result.stderr.strip().splitlines()[-1:])
     assert result.returncode != 0
     assert message in result.stderr
