@@ -1,7 +1,7 @@
 * ARTLE reach bench
 .include spice/artle.spice
 .include benches/fixture.spice
-.option gmin=1e-15 abstol=1e-15 reltol=1e-4
+.option gmin=1e-15 abstol=1e-15 reltol=1e-4 noopiter
 
 * Supply, source and filter
 .param coarse=0 fine=0 select=1

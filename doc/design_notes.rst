@@ -123,3 +123,47 @@ lowest code keeps the least current of any crossing (cutoff 0.093 Hz), and leaka
 sink and steering devices is a larger share of it. vout − vin reaches −8.6 mV at the ends
 of the input range there, against −1.2 mV at the 1 Hz setting
 (``runs/crossings/summary.txt``, headroom bench).
+
+Input pair dummies kept by LVS
+------------------------------
+
+The first drawn core gave each row of the input pair a dummy finger at each end, with its
+gate on vdd and both diffusions on the pair's source net. LVS counted 44 pfet_01v8 in the
+layout against 42 in the schematic, because a dummy whose gate is on another net is not
+dropped. Each dummy's gate is now on its own source net, so gate, source and drain share
+one net, and LVS drops it (``signoff extract signoff/artle_ota.toml artle_ota``).
+
+Diffusion too far from a tap
+----------------------------
+
+With tap rings only at the edges of each well, Magic's full rules found 154 places of p
+diffusion more than 15 um from an n tap (LU.3) and 36 of n diffusion more than 15 um from
+a p tap (LU.2), in the middle of the wide rows. Each ring is now a ladder, with a tap rung
+between every two rows, and both DRC decks pass.
+
+Overflow in the coarse string on the extracted core
+---------------------------------------------------
+
+With the extracted core, the reach bench at ss_cold printed
+``Error: 4.78791e+215, 2 out of range for ^`` in a body of the coarse DAC's res_xhigh_po
+string. ngspice's first Newton step from zero had overflowed in that resistor's voltage
+term; gmin stepping then found the right point, but signoff counts the error, and the
+row had no figure. The schematic core had reached the same point without the error, so
+the order of the extracted netlist was enough to change the first step. The reach bench
+now sets ``noopiter``, which goes straight to gmin stepping, and still checks after each
+``.op`` that every DAC output lies between the rails.
+
+The extracted degeneration takes another kit model
+--------------------------------------------------
+
+Not mended yet. Magic extracts each 0.35 um by 110 um degeneration piece as
+res_high_po_0p35, the kit's model fitted at that width, while the schematic uses the
+general res_high_po. A one-piece ``.op`` deck at tt gives 122.9 kohm for the fitted model
+against 107.8 kohm for the general one (14 % more, so D rises from 2.8 to about 3.05 on the
+extracted core), and a one-piece ``.noise`` deck gives 0 against 42.3 nV/√Hz, because the
+fitted model's body and ends are voltage-dependent expressions, which ngspice leaves silent.
+LVS does not compare resistor bodies, so it passes. The reach row of
+``signoff/artle_ota.toml`` already runs on the extracted core with the fitted model. Before
+``signoff/artle.toml`` simulates the extracted core, the schematic has to take the same
+model, with the pieces shortened to keep 1.08 Mohm, and the noise bench has to show the
+degeneration's share by a replica. ``signoff/pending`` lists it as degeneration_model.

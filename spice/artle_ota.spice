@@ -128,15 +128,4 @@ XRD10 rd9 sr vss sky130_fd_pr__res_high_po w=0.35 l=110
 * Dump diode for both steered-away halves
 XDMP dump dump vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Wire loads, about 100 um of met1 a node (4 fF) and 300 um on out
-CWOUT out vss 12f
-CWAL al vss 4f
-CWAR ar vss 4f
-CWPL pl vss 4f
-CWPR pr vss 4f
-CWSN sn vss 4f
-CWSL sl vss 4f
-CWSR sr vss 4f
-CWKL kl vss 4f
-CWKR kr vss 4f
 .ends artle_ota

@@ -48,7 +48,8 @@ and `doc/design_notes.rst` keeps the failures met while designing.
 ## Results
 
 Every figure below comes from the schematic netlists, every device a kit transistor,
-resistor or capacitor with its junction areas and estimated wire loads. The tt column is
+resistor or capacitor with its junction areas. The blocks carry estimated wire loads, except
+the OTA core, whose layout gives them (see Layout of the OTA core). The tt column is
 the run of `make` (`runs/typical/results_tt.csv`). The corner columns are the runs of
 `make corners` (`runs/corners/results_CORNER.csv`), which run each bench by
 `signoff sim --corner` with the settings chosen at tt. Offset rows use 30 mismatch samples.
@@ -67,7 +68,7 @@ the run of `make` (`runs/typical/results_tt.csv`). The corner columns are the ru
 | Supply power, worst code (power) | at most 10 uW | 4.06 uW | 3.50 uW | 3.52 uW | 4.78 uW |
 | Ripple attenuation at 10 Hz, 1 Hz setting (function_tt) | at least 17 dB | 20.3 dB | 19.0 dB | 13.5 dB | 18.7 dB |
 | DC error after power-up, 1 Hz setting (function) | within ±5 mV | −0.09 mV | −0.08 mV | −0.42 mV | −0.78 mV |
-| DC error, rectified ripple, 1 Hz setting (function_rectified) | within ±5 mV | 1.24 mV | 1.04 mV | 0.39 mV | 0.78 mV |
+| DC error, rectified ripple, 1 Hz setting (function_rectified) | within ±5 mV | 1.24 mV | 1.04 mV | 0.39 mV | 0.79 mV |
 | Loop phase margin, highest cutoff (stability) | at least 60 deg | 69.5 deg | 72.6 deg | 71.4 deg | 64.6 deg |
 | Dynamic range, 50 Hz setting (dr_50hz, stretch) | at least 70 dB | 78.0 dB | 78.0 dB | 76.9 dB | 77.5 dB |
 | Offset sigma, both settings (stretch) | at most 1.5 mV | missed, 2.16 mV | | | |
@@ -127,6 +128,64 @@ The three settings are chosen on the tt code map (`runs/codemap/`) by
 | 50 Hz | 1 (50 pF) | 29 | 28 | 49.3 Hz |
 | 1 kHz | 0 (5 pF) | 35 | 30 | 995 Hz |
 
+## Layout of the OTA core
+
+![OTA core layout](doc/artle_ota_layout.png)
+
+The OTA core is drawn by `layout/artle_ota.py`, one gdstk script with a few helpers (a MOS
+strip with shared diffusion, the resistor array, a tap ring, a channel of tracks) and
+explicit placement. `make gds` writes `build/gds/artle_ota.gds`, and `make build`, which CI
+runs before `signoff run`, includes it; the GDS is never committed. The picture is drawn
+by the same script with Matplotlib (`make layout-picture`). The other blocks are not drawn.
+
+From the bottom up:
+
+| Rows | Devices | Matching |
+|---|---|---|
+| Degeneration | ten res_high_po pieces of 0.35 by 110 um, side by side, in series | a dummy piece at each end, both heads on vss |
+| Input pair | 14 fingers of 10 um for each device, in two rows | common centroid (left device bottom left and top right), a dummy finger at each row end, n-tap guard ring |
+| Tails | 18 units of 6/16 um in six stacks of three | left and right stacks interdigitated, L R L over R L R |
+| NMOS mirrors | each 4-stack of 2.5/20 um as two stacks of two | each half's input and output stacks cross-coupled over two rows, halves mirrored about the centre line |
+| Cascodes, dump diode | each cascode as four 4 um fingers | halves mirrored |
+| Sink mirror | each 4-stack of 3.2/16 um as two stacks of two | input and output interdigitated, A B B A |
+| PMOS mirrors | 12 units of 6/16 um | each half's units in the order in, out, out, in, in, out; halves mirrored |
+| Steering pairs, keep cascodes | each steering device 10 fingers of 20/3 um | keep and dump fingers K D D K K D D K K D in each pair, pairs left, right, right, left |
+
+The NMOS rows lie in one p-tap ring on vss, the only net that taps the substrate, and the
+PMOS rows in two n-wells, each in an n-tap ring on vdd. Each ring has a tap rung between
+every two rows, which keeps every diffusion within 15 um of a tap. Every contact rises on
+met1 to a met2 track in the channel below or above its row, and a net with tracks in more
+than one channel joins them on one met3 trunk. Every port is labelled with its schematic
+name on its trunk or track.
+
+`make layout-record` runs `signoff run signoff/artle_ota.toml` and keeps its output in
+`runs/layout/artle_ota.txt`:
+
+| Check | Result |
+|---|---|
+| DRC, the kit's KLayout deck and Magic's full rules | no errors |
+| LVS, netgen | match |
+| Extraction (capacitance only) | 4430 fF of wiring capacitance, 3160 fF of it between vdd and vss |
+| Highest cutoff on the extracted core (fc_max_5p, at least 10 kHz) | 20.5 kHz tt, 16.2 kHz ss_cold, 16.3 kHz ss_hot, 26.1 kHz ff_hot |
+| Planted layout fault: the inner drain finger of the left input device wired to ar | caught by LVS |
+| Verdict | SIGNOFF PASS |
+
+The core's area (artle_ota.area_um2) is 45,970 um², 0.046 mm², in a drawn core of 215 by
+213 um that holds its degeneration resistor, tap rings and routing, and not the bias block,
+the DACs or the capacitor bank. Table III of "A 1.8 V Gm-C Highly Tunable Low Pass Filter
+for Sensing Applications" gives 0.0156 mm² as the total active area of its Gm-C structure
+in 180 nm CMOS, with no breakdown; at 1 to 2 fF/um² of MIM capacitor, its 50 pF alone would
+take more, so that figure holds no load capacitor. ARTLE's core is about three times as
+large. Its eight steering devices alone hold 4800 um² of gate, sized so that their mismatch
+stays inside the offset budget, and the n-well around the narrow input pair leaves
+room beside it unused.
+
+`signoff/artle.toml` still simulates the core's schematic. Magic extracts each degeneration
+piece as res_high_po_0p35, the kit's model fitted at that width, which gives 14 % more
+resistance than the schematic's res_high_po and no noise in `.noise`; the extracted reach
+row above already runs with it. `doc/design_notes.rst` gives the figures, and
+`signoff/pending` lists both items.
+
 ## Pins
 
 | Pin | Kind | Use |
@@ -177,6 +236,9 @@ Other targets record longer runs under `runs/`:
 | `make noise-replica` | the noise bench with the coarse string as plain resistors, tt | `runs/noise_replica/` |
 | `make dc-sweep` | vin from 0.2 to 0.6 V at the 1 Hz setting and code 0, with vout − vin, the sink diode and the input tail | `runs/r2/` |
 | `make dacs` | the two DAC netlists | `spice/` |
+| `make gds` | the OTA core's layout | `build/gds/` |
+| `make layout-picture` | the layout and its picture | `doc/artle_ota_layout.png` |
+| `make layout-record` | `signoff run signoff/artle_ota.toml`, the drawn core's sign-off | `runs/layout/` |
 
 ## Tools
 
@@ -185,12 +247,16 @@ Other targets record longer runs under `runs/`:
 | ngspice 45 | every simulation, one thread a run |
 | SKY130 (sky130A) under `$PDK_ROOT` | models of nfet_01v8, pfet_01v8, res_high_po, res_xhigh_po and cap_mim_m3_1 |
 | Python 3.11 with NumPy, Matplotlib and pytest | measurements, code map, settings and tests |
+| gdstk | draws the OTA core |
+| Magic, netgen and KLayout, run by `signoff` | DRC, LVS and extraction of the OTA core |
 | `signoff` | the project's sign-off |
 
 `signoff run signoff/NAME.toml` runs the benches at the locked corners and holds each
 figure to the specification's limits. Its last line is the verdict, and only SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`, which CI
-prints at the end. Two planted circuit faults, patches under `tests/faults/` that
-`signoff run` applies to a copy, must each fail a row: swapped coarse DAC outputs
-(fc_min_50p) and a degeneration cut to D = 1.4 (function_rectified). The specification's
+prints at the end. Planted faults are patches under `tests/faults/` that `signoff run`
+applies to a copy, and each must fail its check. In `signoff/artle.toml`, two circuit faults
+each fail a row: swapped coarse DAC outputs (fc_min_50p) and a degeneration cut to D = 1.4
+(function_rectified). In `signoff/artle_ota.toml`, a layout fault (a finger of the input
+pair wired to the other side, rebuilt by `make gds`) fails LVS. The specification's
 planted logic fault does not apply to ARTLE, because ARTLE has no logic.
