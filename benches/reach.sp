@@ -1,6 +1,8 @@
 * ARTLE reach bench
 .include spice/artle.spice
 .include benches/fixture.spice
+* noopiter goes straight to gmin stepping: from zero, the first Newton step can overflow in
+* the coarse string's res_xhigh_po on the extracted core, and ngspice prints it as an error
 .option gmin=1e-15 abstol=1e-15 reltol=1e-4 noopiter
 
 * Supply, source and filter

@@ -90,7 +90,10 @@ The locked corners hold process, supply, temperature and passives together. `mak
 runs the benches that show each block's behaviour (reach, gain, stability, thd, noise,
 function, rectified and a headroom bench) at the crossings that the specification's ranges
 also allow, with the settings chosen at tt, and maps every fine code at coarse 21 there
-(`runs/crossings/summary.txt`, from `benches/crossings.toml`, which CI does not run). Every
+(`runs/crossings/summary.txt`, from `benches/crossings.toml`, which CI does not run). These
+runs were made while the OTA core's schematic still carried its 4 fF and 12 fF wire loads,
+which moved the cutoffs above by at most 0.2 % and the rectified-ripple error by at most
+0.011 mV. Every
 row of the specification is met at every crossing. The ripple row is judged at tt alone, as
 above; its figures here are 19.0, 10.5, 15.5 and 22.4 dB.
 
