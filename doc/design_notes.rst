@@ -158,10 +158,11 @@ The extracted degeneration takes another kit model
 
 Not mended yet. Magic extracts each 0.35 um by 110 um degeneration piece as
 res_high_po_0p35, the kit's model fitted at that width, while the schematic uses the
-general res_high_po. A one-piece ``.op`` deck at tt gives 122.9 kohm for the fitted model
-against 107.8 kohm for the general one (14 % more, so D rises from 2.8 to about 3.05 on the
-extracted core), and a one-piece ``.noise`` deck gives 0 against 42.3 nV/√Hz, because the
-fitted model's body and ends are voltage-dependent expressions, which ngspice leaves silent.
+general res_high_po. One piece under each model at tt (``make degeneration-models``,
+``runs/degeneration/models_tt.txt``) gives 122.9 kohm for the fitted model against
+107.8 kohm for the general one (14 % more, so D rises from 2.8 to about 3.05 on the
+extracted core), and 0 against 42.3 nV/√Hz in ``.noise``, because the fitted model's body
+and ends are voltage-dependent expressions, which ngspice leaves silent.
 LVS does not compare resistor bodies, so it passes. The reach row of
 ``signoff/artle_ota.toml`` already runs on the extracted core with the fitted model. Before
 ``signoff/artle.toml`` simulates the extracted core, the schematic has to take the same

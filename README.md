@@ -185,8 +185,9 @@ room beside it unused.
 
 `signoff/artle.toml` still simulates the core's schematic. Magic extracts each degeneration
 piece as res_high_po_0p35, the kit's model fitted at that width, which gives 14 % more
-resistance than the schematic's res_high_po and no noise in `.noise`; the extracted reach
-row above already runs with it. `doc/design_notes.rst` gives the figures, and
+resistance than the schematic's res_high_po and no noise in `.noise` (`make
+degeneration-models`, `runs/degeneration/models_tt.txt`); the extracted reach row above
+already runs with it. `doc/design_notes.rst` gives the figures, and
 `signoff/pending` lists both items.
 
 ## Pins
@@ -236,6 +237,7 @@ Other targets record longer runs under `runs/`:
 | `make corners` | every bench at ss_cold, ss_hot and ff_hot | `runs/corners/` |
 | `make crossings` | chosen benches, a headroom bench and the fine range at the four crossings (about 11 min on 6 cores) | `runs/crossings/` |
 | `make thd-reference` | the thd bench with 0.01 Vpp steps and longer records, tt (about 12 min on 1 core) | `runs/thd/` |
+| `make degeneration-models` | one degeneration piece under res_high_po and res_high_po_0p35, tt | `runs/degeneration/` |
 | `make noise-replica` | the noise bench with the coarse string as plain resistors, tt | `runs/noise_replica/` |
 | `make dc-sweep` | vin from 0.2 to 0.6 V at the 1 Hz setting and code 0, with vout − vin, the sink diode and the input tail | `runs/r2/` |
 | `make dacs` | the two DAC netlists | `spice/` |
