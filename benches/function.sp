@@ -3,7 +3,9 @@
 .include benches/fixture.spice
 .include benches/settings.spice
 * Integrate with gear, because trapezoidal steps stall just after the supply ramp at ss_cold
-.option gmin=1e-15 abstol=1e-15 reltol=1e-4 method=gear
+* abstol is 10 fA, not 1 fA: with 1 fA the power-up of the extracted core stalled at 12.7 ms
+* at ss, 1.7 V, 0 C with fast passives, and the smallest current that matters is 25 pA
+.option gmin=1e-15 abstol=1e-14 reltol=1e-4 method=gear
 
 * Supply ramp, rippled source and filter at the 1 Hz setting
 Vsupply vdd 0 dc {vdd} pwl(0 0 1m {vdd})

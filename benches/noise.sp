@@ -25,7 +25,7 @@ set gainvalue = "$&passband"
 * Output noise over the passband gain
 * The res_xhigh_po body is a voltage-dependent behavioural resistor, which .noise leaves silent,
 * so only the coarse string's contact heads count here (32 nVrms). The string as plain resistors
-* gives 157 nVrms and moves vn_uvrms by 0.0004 uVrms at tt (runs/noise_replica/summary.txt).
+* gives 156 nVrms and moves vn_uvrms by 0.0004 uVrms at tt (runs/noise_replica/summary.txt).
 noise v(vout) Vsource dec 20 10m 10k
 setplot noise2
 let vn = 1e6*onoise_total/$gainvalue

@@ -1,7 +1,9 @@
 * ARTLE power bench
 .include spice/artle.spice
 .include benches/fixture.spice
-.option gmin=1e-15 abstol=1e-15 reltol=1e-4
+* noopiter goes straight to gmin stepping: from zero, the first Newton step can overflow in
+* the coarse string's res_xhigh_po on the extracted core, and ngspice prints it as an error
+.option gmin=1e-15 abstol=1e-15 reltol=1e-4 noopiter
 
 * Supply through a meter, source and filter
 .param coarse=0 fine=0 select=1

@@ -81,11 +81,11 @@ The kit's res_xhigh_po draws its body as a voltage-dependent behavioural resisto
 ngspice's ``.noise`` gives such a resistor no thermal noise; only its two contact heads
 count. The coarse string is res_xhigh_po, so its noise was missing from the noise row. A
 copy of the coarse DAC with every piece a plain resistor of the same value
-(``tools/make_dacs.py --ideal-coarse``) shows the missing share: 157 nVrms at the input
-against 32 nVrms from the heads, and the noise row moves from 32.0774 to 32.0778 uVrms at
-tt (``make noise-replica``). The degeneration (1.45 uVrms) and the fine string (9.1 nVrms)
-are res_high_po, whose noise ``.noise`` does count. No netlist changed; the noise bench says
-this beside its ``.noise`` line.
+(``tools/make_dacs.py --ideal-coarse``) shows the missing share: 156 nVrms at the input
+against 32 nVrms from the heads, and the noise bench on the schematic core moves from
+32.0770 to 32.0774 uVrms at tt (``make noise-replica``). The degeneration (1.45 uVrms) and
+the fine string (9.1 nVrms) are res_high_po, whose noise ``.noise`` does count. No netlist
+changed; the noise bench says this beside its ``.noise`` line.
 
 1 % THD point read high on a coarse grid
 ----------------------------------------
@@ -151,20 +151,50 @@ term; gmin stepping then found the right point, but signoff counts the error, an
 row had no figure. The schematic core had reached the same point without the error, so
 the order of the extracted netlist was enough to change the first step. The reach bench
 now sets ``noopiter``, which goes straight to gmin stepping, and still checks after each
-``.op`` that every DAC output lies between the rails.
+``.op`` that every DAC output lies between the rails. Once the whole filter ran on the
+extracted core, the power bench met the same error at tt and sets the same option.
 
-The extracted degeneration takes another kit model
---------------------------------------------------
+Power-up stalled at one crossing on the extracted core
+------------------------------------------------------
 
-Not mended yet. Magic extracts each 0.35 um by 110 um degeneration piece as
-res_high_po_0p35, the kit's model fitted at that width, while the schematic uses the
-general res_high_po. One piece under each model at tt (``make degeneration-models``,
-``runs/degeneration/models_tt.txt``) gives 122.9 kohm for the fitted model against
-107.8 kohm for the general one (14 % more, so D rises from 2.8 to about 3.05 on the
-extracted core), and 0 against 42.3 nV/√Hz in ``.noise``, because the fitted model's body
-and ends are voltage-dependent expressions, which ngspice leaves silent.
-LVS does not compare resistor bodies, so it passes. The reach row of
-``signoff/artle_ota.toml`` already runs on the extracted core with the fitted model. Before
-``signoff/artle.toml`` simulates the extracted core, the schematic has to take the same
-model, with the pieces shortened to keep 1.08 Mohm, and the noise bench has to show the
-degeneration's share by a replica. ``signoff/pending`` lists it as degeneration_model.
+With the whole filter on the extracted core, the function bench's power-up transient at
+ss, 1.7 V, 0 C with fast passives stopped at 12.7 ms with "Timestep too small"
+(``make crossings``). The bench set abstol to 1 fA, far below the smallest current that
+matters (the sink's 25 pA). It now sets 10 fA and passes at the four locked corners and the
+three other crossings, with DC errors within 0.002 mV of the earlier runs. A maximum step of
+0.5 ms instead of 2 ms also passed, at twice the run time.
+
+One degeneration model name with two meanings
+----------------------------------------------
+
+Magic extracts each 0.35 by 110 um degeneration piece as res_high_po_0p35, while the
+schematic names the general res_high_po at w = 0.35 um. A first deck loaded the kit's ngspice
+library, in which res_high_po_0p35 is a model of its own, fitted at that width: 122.9 kohm
+against 107.8 kohm a piece at tt (D near 3.05 for 2.8), and silent in ``.noise`` because its
+body and ends are voltage-dependent expressions. The pieces were then shortened to 96.46 um
+to keep 1.08 Mohm. The whole filter on the extracted core at those lengths read a lower
+phase margin at ff_hot (62.0 deg) and a higher top cutoff, because signoff simulates with
+the kit's combined model set, in which res_high_po_0p35 is only a legacy wrapper of
+res_high_po at w = 0.35 um, so the shorter pieces gave 10 % less resistance. The pieces are
+back at 110 um, and the deck (``make degeneration-models``, ``runs/degeneration/models_tt.txt``)
+now runs under both model sets. Under the combined set, which every bench uses, both names
+give 110.4 kohm and 42.8 nV/√Hz at tt, so the extracted core keeps the schematic's D and
+its degeneration noise. If you simulate the extracted core with the ngspice library instead,
+expect D near 3.05 and no degeneration noise in ``.noise``.
+
+Phase margin below its target at ff_hot
+---------------------------------------
+
+The design target for the loop's phase margin at the highest cutoff is 65 deg at ff_hot
+after extraction. The schematic read 64.6 deg and the extracted core 64.3 deg
+(``signoff sim signoff/artle.toml stability --corner ff_hot``), with the NMOS and PMOS
+mirror poles near the crossover. Smaller mirrors would move those poles out, but the offset
+sigma (2.0 mV against the specification's 3 mV) would grow. Two 0.5 pF MIM capacitors now
+sit across the degeneration, one each way so that sl and sr each carry one bottom plate.
+Their 1 pF across 1.08 Mohm puts a zero in the pair's transconductance at 147 kHz, and the
+extracted core reads 67.4 deg at ff_hot. Copies of the schematic with one capacitor of
+0.5, 1 or 2 pF there gave 66.3, 68.0 and 71.1 deg at ff_hot (``signoff sim`` of the
+stability bench; the copies are not kept). With more margin the closed loop rises less above the crossover, so the top
+cutoff falls by about 8 % (20.4 to 18.7 kHz at tt, 14.7 kHz at ss_cold against the
+specification's 10 kHz). The capacitors are drawn beside the input pair, on met3 and met4
+over the n-well, and join the sl and sr trunks by met4 lines.

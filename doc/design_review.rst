@@ -1,14 +1,14 @@
 Design review
 =============
 
-The ARTLE plan was reviewed before design work began, and the first cut, the schematic
-that meets every binding row at the locked corners, was reviewed again. Findings R1 to R11
-come from the first review, each with a failing case worked by hand from the kit's model
-files, and R12 to R14 from the second. The table gives the fix that the netlists carry, or
-the reason for none, and the test or run that covers it. A run named here is recorded under
-``runs/`` or is a row of ``signoff run signoff/artle.toml``, which CI makes at the four
-locked corners (tt, ss_cold, ss_hot, ff_hot). Where a part of a test has not run yet, the
-last column says so.
+The ARTLE plan was reviewed before design work began, and the first cut, the schematic that
+meets every binding row at the locked corners, was reviewed again. Findings R1 to R11 come
+from the first review, each with a failing case worked by hand from the kit's model files,
+R12 to R14 from the second, and R17 from the review of the drawn core's plan. The table
+gives the fix that the netlists carry, or the reason for none, and the test or run that
+covers it. A run named here is recorded under ``runs/`` or is a row of ``signoff run
+signoff/artle.toml``, which CI makes at the four locked corners (tt, ss_cold, ss_hot,
+ff_hot). Where a part of a test has not run yet, the last column says so.
 
 Findings
 --------
@@ -163,8 +163,8 @@ Findings
        resistor of the same value, and the noise bench's comment says what ``.noise`` leaves
        out.
      - ``make noise-replica`` (``runs/noise_replica/summary.txt``), at tt: the noise row
-       reads 32.0774 uVrms with the kit's string and 32.0778 uVrms with the replica. The
-       string's share is 157 nVrms as plain resistors against 32 nVrms from the kit's contact
+       reads 32.0770 uVrms with the kit's string and 32.0774 uVrms with the replica. The
+       string's share is 156 nVrms as plain resistors against 32 nVrms from the kit's contact
        heads alone, and the replica's taps lie within 0.12 uV of the kit's. Not run: the
        other corners.
    * - R14
@@ -181,5 +181,18 @@ Findings
        first. The README's set-up section names the prerequisites, the run, its time and
        its logs.
      - ``tests/test_results.py`` checks the core plan and the pool, which never hands out
-       more than ``WORKERS`` cores. The run of ``make WORKERS=2`` quoted in the README left
-       the tree clean except for ``runs/typical/results_tt.csv``.
+       more than ``WORKERS`` cores. A run of ``make WORKERS=2`` on the schematic core
+       (360 s on 2 cores) left the tree clean except for ``runs/typical/results_tt.csv``.
+   * - R17
+     - high
+     - The degeneration fault shortened the pieces in the schematic only. With the OTA core
+       extracted from its layout, the rows simulate the netlist of the unpatched GDS, so D
+       stays at 2.8, the rectified row passes and the fault goes uncaught.
+     - ``tests/faults/short_degeneration.patch`` shortens the pieces from 110 to 24.2 um in
+       ``spice/artle_ota.spice`` and in ``layout/artle_ota.py`` alike, and its entry in
+       ``signoff/artle.toml`` rebuilds the layout (``build = "make gds"``).
+     - The faults check of ``signoff run signoff/artle.toml`` with the core extracted: the
+       fault is caught by function_rectified (7.7 to 10.9 mV against ±5 mV at the four
+       corners), and the swapped coarse outputs are still caught by fc_min_50p. The patched
+       layout passes DRC and LVS (``signoff run signoff/artle_ota.toml --only drc,lvs`` on
+       a patched copy), so the catch comes from D, not from a broken extraction.

@@ -10,7 +10,7 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "npc": (95, 20), "psdm": (94, 20), "nsdm": (93, 44), "li": (67, 20), "mcon": (67, 44),
     "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
-    "rpm": (86, 20), "polyres": (66, 13),
+    "rpm": (86, 20), "polyres": (66, 13), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
 }
 TEXT = {"met2": (69, 5), "met3": (70, 5)}
 
@@ -243,9 +243,13 @@ def resistors(lay, y0, pieces, body, first, last):
 
 
 def trunks(lay, ports):
-    """One met3 trunk a net that has more than one track or ties a ring; labels the ports."""
+    """One met3 trunk a net that has more than one track or ties a ring; labels the ports.
+
+    Returns each trunk's x and y span by net.
+    """
     nets = sorted({net for net, y, xs in lay.tracks})
     placed = []
+    spans = {}
     for net in sorted(nets, key=lambda net: (not any(r[0] == net for r in lay.rings), net)):
         tracks = [(y, xs) for n, y, xs in lay.tracks if n == net]
         rings = [r for r in lay.rings if r[0] == net]
@@ -285,8 +289,48 @@ def trunks(lay, ports):
             lay.square("via2", x, y, 0.2)
             ys.append(y)
         lay.box("met3", x - 0.2, min(ys) - 0.2, x + 0.2, max(ys) + 0.2)
+        spans[net] = (x, min(ys), max(ys))
         if net in ports:
             lay.text("met3", x, (min(ys) + max(ys)) / 2, net)
+    return spans
+
+
+def lead_capacitors(lay, spans, side, centre_y, first, second):
+    """Two MIM capacitors between first and second, one beside each end of the input pair.
+
+    The left one has its top plate on first and the right one on second, so each net
+    carries one bottom plate. Each net leaves on one met4 line to its met3 trunk: first
+    near the capacitors' tops, second near their bottoms.
+    """
+    half = side / 2
+    high = snap(centre_y + half - 1.0)
+    low = snap(centre_y - half + 1.0)
+    lines = {first: high, second: low}
+    for centre_x, top_net, bottom_net in ((-52.0, first, second), (52.0, second, first)):
+        inward = 1 if centre_x < 0 else -1
+        inner = centre_x + inward * half
+        # Plates
+        lay.box("capm", centre_x - half, centre_y - half, centre_x + half, centre_y + half)
+        lay.box("met3", centre_x - half - 0.3, centre_y - half - 0.3, centre_x + half + 0.3, centre_y + half + 0.3)
+        lay.box("met4", centre_x - half, centre_y - half, centre_x + half, centre_y + half)
+        for index in range(int((side - 1.0) / 1.0)):
+            y = snap(centre_y - half + 0.7 + index)
+            for column in range(3):
+                lay.square("via3", inner - inward * (0.5 + 0.6 * column), y, 0.2)
+        # Bottom plate tab on the inner side, toward the line of its net
+        tab_y = lines[bottom_net]
+        tab_x0, tab_x1 = inner + inward * 0.3, inner + inward * 2.5
+        lay.box("met3", tab_x0, tab_y - 1.0, tab_x1, tab_y + 1.0)
+        lay.box("met4", inner + inward * 0.8, tab_y - 0.5, tab_x1, tab_y + 0.5)
+        for x in (inner + inward * 1.2, inner + inward * 1.8):
+            lay.square("via3", x, tab_y, 0.2)
+        # Lines to the trunks
+        for net, start in ((top_net, inner), (bottom_net, tab_x1)):
+            trunk_x, trunk_low, trunk_high = spans[net]
+            y = lines[net]
+            assert trunk_low + 0.5 < y < trunk_high - 0.5, f"the trunk of {net} misses y = {y}"
+            lay.box("met4", start, y - 0.5, trunk_x + inward * 0.3, y + 0.5)
+            lay.square("via3", trunk_x, y, 0.2)
 
 
 # Device builders
@@ -390,7 +434,10 @@ def draw():
     half = max(row.length() for row in rows) / 2 + 1.0 + RING + 0.5
     lay.box("nwell", -half, well_bottom, half, y + 0.5)
 
-    trunks(lay, PORTS)
+    spans = trunks(lay, PORTS)
+
+    # Lead capacitors across the degeneration, beside the input pair
+    lead_capacitors(lay, spans, 15.7, 33.0, "sl", "sr")
     return lay
 
 
@@ -401,7 +448,8 @@ def picture(cell, path):
     import matplotlib.pyplot as plt
     from matplotlib.collections import PolyCollection
     shown = [("nwell", "#d8e8d0"), ("diff", "#3c9b3c"), ("tap", "#8a6d3b"), ("poly", "#c0392b"),
-             ("met1", "#2e6fd8"), ("met2", "#c86dd7"), ("met3", "#e0a020")]
+             ("met1", "#2e6fd8"), ("met2", "#c86dd7"), ("met3", "#e0a020"), ("met4", "#6b6b6b"),
+             ("capm", "#17a2a2")]
     figure, axes = plt.subplots(figsize=(6.4, 6.4), dpi=110)
     for layer, colour in shown:
         number, datatype = LAYERS[layer]

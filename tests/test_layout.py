@@ -90,3 +90,16 @@ def test_only_vss_ties_the_substrate(drawn):
         inside = any(well.contain_all((x0, y0), (x1, y1)) for well in wells)
         print(f"ring {net} at y {y0:.1f} to {y1:.1f}: {'in an n-well' if inside else 'on the substrate'}")
         assert inside == (net == "vdd")
+
+
+def test_lead_capacitors_match_about_the_centre(drawn):
+    capm = layout.LAYERS["capm"]
+    plates = sorted((tuple(map(tuple, p.bounding_box())) for p in drawn.cell.polygons
+                     if (p.layer, p.datatype) == capm))
+    print(f"capm plates: {plates}")
+    assert len(plates) == 2
+    (left_low, left_high), (right_low, right_high) = plates
+    assert left_high[0] < 0 < right_low[0]
+    assert right_low[0] == pytest.approx(-left_high[0])
+    assert right_high[0] == pytest.approx(-left_low[0])
+    assert (left_low[1], left_high[1]) == pytest.approx((right_low[1], right_high[1]))

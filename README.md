@@ -2,7 +2,7 @@
 
 ARTLE is a tunable first-order Gm-C low-pass filter on SKY130 (sky130A). It extracts the DC
 result of a lock-in readout in an electrochemical gas-sensor chip. Its cutoff is set by pins
-from about 0.1 Hz to about 20 kHz, on one 1.7 to 1.9 V supply, at about 4 uW.
+from about 0.1 Hz to about 19 kHz, on one 1.7 to 1.9 V supply, at about 4 uW.
 
 A degenerated OTA in unity feedback charges a switched MIM load. The OTA's core bias is
 fixed at every code, so offset, swing and noise stay those of a normally biased OTA at the
@@ -47,39 +47,47 @@ and `doc/design_notes.rst` keeps the failures met while designing.
 
 ## Results
 
-Every figure below comes from the schematic netlists, every device a kit transistor,
-resistor or capacitor with its junction areas. The blocks carry estimated wire loads, except
-the OTA core, whose layout gives them (see Layout of the OTA core). The tt column is
-the run of `make` (`runs/typical/results_tt.csv`). The corner columns are the runs of
-`make corners` (`runs/corners/results_CORNER.csv`), which run each bench by
-`signoff sim --corner` with the settings chosen at tt. Offset rows use 30 mismatch samples.
+Every figure below comes from the OTA core as Magic extracts it from its layout, with its
+wiring capacitance (see Layout of the OTA core), and from the schematic netlists of the other
+blocks, every device a kit transistor, resistor or capacitor with its junction areas, and
+each of those blocks with its estimated wire loads. The tt column is the run of `make`
+(`runs/typical/results_tt.csv`). The corner columns are the runs of `make corners`
+(`runs/corners/results_CORNER.csv`), which run each bench by `signoff sim --corner` with
+the settings chosen at tt. Offset rows use 30 mismatch samples. The status column of those
+files is the wording of `signoff sim`, which says "on the schematic" for every run; its log
+names the blocks it took from their schematics, and artle_ota is not among them.
 
 | Row | Specification | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| Lowest cutoff, 50 pF, codes 0 (fc_min_50p) | at most 1 Hz | 0.127 Hz | 0.103 Hz | 0.359 Hz | 0.227 Hz |
-| Highest cutoff, 5 pF, codes 63 and 31 (fc_max_5p) | at least 10 kHz | 20.4 kHz | 16.2 kHz | 16.2 kHz | 26.1 kHz |
-| Gain error, 1 Hz setting (gain_1hz) | within ±0.5 dB | −0.016 dB | −0.011 dB | −0.010 dB | −0.025 dB |
-| Gain error, 50 Hz setting (gain_50hz) | within ±0.5 dB | −0.006 dB | −0.007 dB | −0.006 dB | −0.006 dB |
+| Lowest cutoff, 50 pF, codes 0 (fc_min_50p) | at most 1 Hz | 0.122 Hz | 0.096 Hz | 0.345 Hz | 0.224 Hz |
+| Highest cutoff, 5 pF, codes 63 and 31 (fc_max_5p) | at least 10 kHz | 18.7 kHz | 14.7 kHz | 14.7 kHz | 24.6 kHz |
+| Gain error, 1 Hz setting (gain_1hz) | within ±0.5 dB | −0.016 dB | −0.011 dB | −0.010 dB | −0.024 dB |
+| Gain error, 50 Hz setting (gain_50hz) | within ±0.5 dB | −0.006 dB | −0.007 dB | −0.007 dB | −0.006 dB |
 | Gain error, 1 kHz setting (gain_1khz) | within ±0.5 dB | −0.006 dB | −0.007 dB | −0.006 dB | −0.005 dB |
-| Offset sigma, 1 Hz setting (offset_1hz) | at most 3 mV | 2.16 mV | 2.38 mV | 2.36 mV | 2.13 mV |
-| Offset sigma, 1 kHz setting (offset_1khz) | at most 3 mV | 2.13 mV | 2.35 mV | 2.23 mV | 1.92 mV |
+| Offset sigma, 1 Hz setting (offset_1hz) | at most 3 mV | 2.03 mV | 2.23 mV | 2.17 mV | 1.88 mV |
+| Offset sigma, 1 kHz setting (offset_1khz) | at most 3 mV | 2.01 mV | 2.21 mV | 2.12 mV | 1.83 mV |
 | 1 % THD input, 50 Hz setting (thd_50hz) | at least 0.4 Vpp | 0.72 Vpp | 0.72 Vpp | 0.69 Vpp | 0.70 Vpp |
-| Noise, 10 mHz to 10 kHz, 50 Hz setting (noise_50hz) | at most 200 uVrms | 32.1 uVrms | 32.4 uVrms | 34.6 uVrms | 33.0 uVrms |
+| Noise, 10 mHz to 10 kHz, 50 Hz setting (noise_50hz) | at most 200 uVrms | 32.1 uVrms | 32.6 uVrms | 34.7 uVrms | 33.0 uVrms |
 | Supply power, worst code (power) | at most 10 uW | 4.06 uW | 3.50 uW | 3.52 uW | 4.78 uW |
 | Ripple attenuation at 10 Hz, 1 Hz setting (function_tt) | at least 17 dB | 20.3 dB | 19.0 dB | 13.5 dB | 18.7 dB |
-| DC error after power-up, 1 Hz setting (function) | within ±5 mV | −0.09 mV | −0.08 mV | −0.42 mV | −0.78 mV |
-| DC error, rectified ripple, 1 Hz setting (function_rectified) | within ±5 mV | 1.24 mV | 1.04 mV | 0.39 mV | 0.79 mV |
-| Loop phase margin, highest cutoff (stability) | at least 60 deg | 69.5 deg | 72.6 deg | 71.4 deg | 64.6 deg |
-| Dynamic range, 50 Hz setting (dr_50hz, stretch) | at least 70 dB | 78.0 dB | 78.0 dB | 76.9 dB | 77.5 dB |
-| Offset sigma, both settings (stretch) | at most 1.5 mV | missed, 2.16 mV | | | |
+| DC error after power-up, 1 Hz setting (function) | within ±5 mV | −0.09 mV | −0.09 mV | −0.42 mV | −0.75 mV |
+| DC error, rectified ripple, 1 Hz setting (function_rectified) | within ±5 mV | 1.24 mV | 1.05 mV | 0.40 mV | 0.83 mV |
+| Loop phase margin, highest cutoff (stability) | at least 60 deg | 72.7 deg | 76.2 deg | 75.0 deg | 67.4 deg |
+| Dynamic range, 50 Hz setting (dr_50hz, stretch) | at least 70 dB | 78.0 dB | 77.9 dB | 76.9 dB | 77.5 dB |
+| Offset sigma, both settings (stretch) | at most 1.5 mV | missed, 2.03 mV | | | |
 
 The specification states offset, power and the ripple attenuation at tt alone, and
 `signoff run` holds them there. Their corner figures are given for information. The fixed
 1 Hz setting moves to 2.19 Hz at ss_hot, so its ripple at 10 Hz is attenuated less there
 (13.5 dB), which is why the ripple row is judged at tt only. The stretch offset row is
 missed. It needs mirror and steering devices of 400 to 560 um², which lower the mirror
-pole toward the loop crossover, and is left until the binding rows close over corners and
-after extraction.
+pole toward the loop crossover.
+
+The design target for the phase margin after extraction is 65 deg at ff_hot, 5 deg above
+the specification's 60. The extracted core gives 67.4 deg there. Two 0.5 pF MIM capacitors
+across the degeneration add a zero at 147 kHz to the pair's transconductance, which took
+the margin from 64.3 deg to that figure, at the cost of about 8 % of the top cutoff
+(`doc/design_notes.rst`, Phase margin below its target at ff_hot).
 
 The model's agreement with the transistors (model_fc) has no figure yet, because the model
 is not built. `signoff/pending` lists it with every other open item.
@@ -90,40 +98,45 @@ The locked corners hold process, supply, temperature and passives together. `mak
 runs the benches that show each block's behaviour (reach, gain, stability, thd, noise,
 function, rectified and a headroom bench) at the crossings that the specification's ranges
 also allow, with the settings chosen at tt, and maps every fine code at coarse 21 there
-(`runs/crossings/summary.txt`, from `benches/crossings.toml`, which CI does not run). These
-runs were made while the OTA core's schematic still carried its 4 fF and 12 fF wire loads,
-which moved the cutoffs above by at most 0.2 % and the rectified-ripple error by at most
-0.011 mV. Every
-row of the specification is met at every crossing. The ripple row is judged at tt alone, as
-above; its figures here are 19.0, 10.5, 15.5 and 22.4 dB.
+(`runs/crossings/summary.txt`, from `benches/crossings.toml`, which CI does not run). The
+benches simulate the OTA core extracted from its layout; the fine-code maps, made by
+`tools/codemap.py`, still simulate its schematic. Every row of the specification is met at
+every crossing. The ripple row is judged at tt alone, as above; its figures here are 19.0,
+10.5, 15.5 and 22.4 dB.
 
 | Figure | ss, 1.7 V, 0 C, slow passives (ss_cold) | ff, 1.7 V, 70 C, fast passives | ss, 1.7 V, 0 C, fast passives | ff, 1.9 V, 70 C, slow passives |
 |---|---|---|---|---|
-| Lowest cutoff, 50 pF (at most 1 Hz) | 0.103 Hz | 0.687 Hz | 0.278 Hz | 0.093 Hz |
-| Highest cutoff, 5 pF (at least 10 kHz) | 16.2 kHz | 25.4 kHz | 27.2 kHz | 15.5 kHz |
+| Lowest cutoff, 50 pF (at most 1 Hz) | 0.096 Hz | 0.677 Hz | 0.264 Hz | 0.091 Hz |
+| Highest cutoff, 5 pF (at least 10 kHz) | 14.7 kHz | 23.9 kHz | 25.8 kHz | 14.0 kHz |
 | 1 % THD input, 50 Hz setting (at least 0.4 Vpp) | 0.72 Vpp | 0.70 Vpp | 0.74 Vpp | 0.69 Vpp |
-| Noise, 50 Hz setting (at most 200 uVrms) | 32.4 uVrms | 33.5 uVrms | 30.0 uVrms | 35.3 uVrms |
-| Loop phase margin (at least 60 deg) | 72.6 deg | 65.0 deg | 65.0 deg | 72.4 deg |
-| DC error after power-up, 1 Hz setting (within ±5 mV) | −0.08 mV | −0.41 mV | −0.07 mV | −0.94 mV |
-| DC error, rectified ripple (within ±5 mV) | 1.04 mV | 0.90 mV | 2.06 mV | −0.23 mV |
-| Sink diode above 3 UT, least | 3.1 mV | 5.3 mV | 3.4 mV | 3.2 mV |
+| Noise, 50 Hz setting (at most 200 uVrms) | 32.6 uVrms | 33.5 uVrms | 30.1 uVrms | 35.3 uVrms |
+| Loop phase margin (at least 60 deg) | 76.2 deg | 67.6 deg | 67.5 deg | 76.3 deg |
+| DC error after power-up, 1 Hz setting (within ±5 mV) | −0.09 mV | −0.40 mV | −0.08 mV | −0.91 mV |
+| DC error, rectified ripple (within ±5 mV) | 1.05 mV | 0.92 mV | 2.07 mV | −0.19 mV |
+| Sink diode above 3 UT, least | 3.0 mV | 4.7 mV | 3.4 mV | −0.05 mV |
 | Sink output cascode above 4 UT, least | −19 mV | −66 mV | −19 mV | −67 mV |
 | Fine range at coarse 21, 50 pF | 3.55 times | 1.88 times | 2.02 times | 3.11 times |
 | Largest fine step at coarse 21 | 4.7 % | 2.4 % | 2.5 % | 4.0 % |
 
-Every branch of the OTA, the bias block and the DACs but the sink keeps at least 76 mV above
-4 UT, and the sink diode stays above 3 UT by 3.1 mV at least. The sink output cascode does not: at the highest code (150 nA kept) with vout at
-0.2 V, the self-biased sink holds its bottom stack's drain too high for the cascode, which
-drops into triode, so vout − vin grows to 1.3 mV there at worst. `signoff/pending` lists it, and
-`doc/design_notes.rst` gives the reason it stays. At code 0, below every setting, vout − vin
-reaches −8.6 mV at the ends of the input range at ff, 1.9 V, 70 C with slow passives, where
-the kept current is smallest; the 1 Hz setting stays within 1.2 mV.
+Every branch of the OTA, the bias block and the DACs but the sink keeps at least 73 mV above
+4 UT. The sink diode stays above 3 UT by 3.0 mV at least at every setting. At code 0, below
+every setting, it sits 0.05 mV below 3 UT at ff, 1.9 V, 70 C with slow passives, where the
+schematic core kept 3.2 mV, because the drawn junctions' leakage sets the point of a sink
+that carries a few pA there. The sink output cascode does not keep its 4 UT: at the highest
+code (150 nA kept) with vout at 0.2 V, the self-biased sink holds its bottom stack's drain
+too high for the cascode, which drops into triode, so vout − vin grows to 1.3 mV there at
+worst. `signoff/pending` lists both, and `doc/design_notes.rst` gives the reason the cascode
+stays. At code 0, vout − vin reaches −8.4 mV at the ends of the input range at ff, 1.9 V,
+70 C with slow passives, where the kept current is smallest; the 1 Hz setting stays within
+1.2 mV.
 
 ### Settings
 
 The three settings are chosen on the tt code map (`runs/codemap/`) by
 `tools/settings.py`, coarse code first with fine at 31, then fine downward, and are kept in
-`benches/settings.spice`. Every bench uses the same codes at every corner.
+`benches/settings.spice`. Every bench uses the same codes at every corner. The code map
+simulates the OTA core's schematic, while the benches above run the same codes on the
+extracted core.
 
 | Setting | csel | Coarse | Fine | Cutoff at tt |
 |---|---|---|---|---|
@@ -146,6 +159,7 @@ From the bottom up:
 | Rows | Devices | Matching |
 |---|---|---|
 | Degeneration | ten res_high_po pieces of 0.35 by 110 um, side by side, in series | a dummy piece at each end, both heads on vss |
+| Lead capacitors | two MIM capacitors of 15.7 by 15.7 um (0.5 pF each) between sl and sr, one each way | one on each side of the input pair, mirrored about the centre line, so sl and sr each carry one bottom plate |
 | Input pair | 14 fingers of 10 um for each device, in two rows | common centroid (left device bottom left and top right), a dummy finger at each row end, n-tap guard ring |
 | Tails | 18 units of 6/16 um in six stacks of three | left and right stacks interdigitated, L R L over R L R |
 | NMOS mirrors | each 4-stack of 2.5/20 um as two stacks of two | each half's input and output stacks cross-coupled over two rows, halves mirrored about the centre line |
@@ -158,8 +172,9 @@ The NMOS rows lie in one p-tap ring on vss, the only net that taps the substrate
 PMOS rows in two n-wells, each in an n-tap ring on vdd. Each ring has a tap rung between
 every two rows, which keeps every diffusion within 15 um of a tap. Every contact rises on
 met1 to a met2 track in the channel below or above its row, and a net with tracks in more
-than one channel joins them on one met3 trunk. Every port is labelled with its schematic
-name on its trunk or track.
+than one channel joins them on one met3 trunk. The lead capacitors reach the sl and sr
+trunks by two met4 lines. Every port is labelled with its schematic name on its trunk or
+track.
 
 `make layout-record` runs `signoff run signoff/artle_ota.toml` and keeps its output in
 `runs/layout/artle_ota.txt`:
@@ -168,8 +183,8 @@ name on its trunk or track.
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no errors |
 | LVS, netgen | match |
-| Extraction (capacitance only) | 4430 fF of wiring capacitance, 3160 fF of it between vdd and vss |
-| Highest cutoff on the extracted core (fc_max_5p, at least 10 kHz) | 20.5 kHz tt, 16.2 kHz ss_cold, 16.3 kHz ss_hot, 26.1 kHz ff_hot |
+| Extraction (capacitance only) | 4510 fF of wiring capacitance, 3160 fF of it between vdd and vss |
+| Highest cutoff on the extracted core (fc_max_5p, at least 10 kHz) | 18.7 kHz tt, 14.7 kHz ss_cold, 14.7 kHz ss_hot, 24.6 kHz ff_hot |
 | Planted layout fault: the inner drain finger of the left input device wired to ar | caught by LVS |
 | Verdict | SIGNOFF PASS |
 
@@ -183,12 +198,14 @@ large. Its eight steering devices alone hold 4800 um² of gate, sized so that th
 stays inside the offset budget, and the n-well around the narrow input pair leaves
 room beside it unused.
 
-`signoff/artle.toml` still simulates the core's schematic. Magic extracts each degeneration
-piece as res_high_po_0p35, the kit's model fitted at that width, which gives 14 % more
-resistance than the schematic's res_high_po and no noise in `.noise` (`make
-degeneration-models`, `runs/degeneration/models_tt.txt`); the extracted reach row above
-already runs with it. `doc/design_notes.rst` gives the figures, and
-`signoff/pending` lists both items.
+Both configurations simulate the core as Magic extracts it from this layout, with its
+wiring capacitance, and the other blocks from their schematics. Magic names each
+degeneration piece res_high_po_0p35. In the kit's combined model set, which `signoff`
+simulates, that name is the general res_high_po at w = 0.35 um, so the extracted pieces
+keep the schematic's 110.4 kohm and thermal noise at tt. In the kit's ngspice library
+(`sky130.lib.spice`) the same name is a separately fitted model with 14 % more resistance
+and no noise in `.noise` (`make degeneration-models`, `runs/degeneration/models_tt.txt`),
+so simulate the extracted core with the combined set.
 
 ## Pins
 
@@ -218,13 +235,14 @@ of each configuration in `signoff/`, which is what CI runs.
     bash .ci/setup && make
     make test
 
-`make` runs every bench of `signoff/artle.toml` at tt through `signoff sim` and writes the
-results table `runs/typical/results_tt.csv`. It uses at most `WORKERS` cores at once (4
-unless you set it). The offset bench, whose 30 mismatch samples run side by side, starts
-first on all of them, and the other benches then take one core each. One run of
-`make WORKERS=2` took 360 s (6 min) on 2 cores. Each bench's log and `signoff sim`
-folder, and the bench times (`bench_times_tt.csv`), go to `build/results/tt/`. `make corners`
-writes the same under `build/results/CORNER/`.
+`make` draws the OTA core (`make gds`), runs every bench of `signoff/artle.toml` at tt
+through `signoff sim`, which extracts the core from that layout, and writes the results
+table `runs/typical/results_tt.csv`. It uses at most `WORKERS` cores at once (4 unless you
+set it). The offset bench, whose 30 mismatch samples run side by side, starts first on all
+of them, and the other benches then take one core each. One run of `make` with 4 workers
+took 240 s (4 min), with other runs sharing the machine's 8 cores. Each bench's log and
+`signoff sim` folder, and the bench times (`bench_times_tt.csv`), go to
+`build/results/tt/`. `make corners` writes the same under `build/results/CORNER/`.
 
 Other targets record longer runs under `runs/`:
 
@@ -237,7 +255,7 @@ Other targets record longer runs under `runs/`:
 | `make corners` | every bench at ss_cold, ss_hot and ff_hot | `runs/corners/` |
 | `make crossings` | chosen benches, a headroom bench and the fine range at the four crossings (about 11 min on 6 cores) | `runs/crossings/` |
 | `make thd-reference` | the thd bench with 0.01 Vpp steps and longer records, tt (about 12 min on 1 core) | `runs/thd/` |
-| `make degeneration-models` | one degeneration piece under res_high_po and res_high_po_0p35, tt | `runs/degeneration/` |
+| `make degeneration-models` | one degeneration piece under res_high_po and res_high_po_0p35, in the kit's ngspice library and in the combined model set that `signoff` uses, tt | `runs/degeneration/` |
 | `make noise-replica` | the noise bench with the coarse string as plain resistors, tt | `runs/noise_replica/` |
 | `make dc-sweep` | vin from 0.2 to 0.6 V at the 1 Hz setting and code 0, with vout − vin, the sink diode and the input tail | `runs/r2/` |
 | `make dacs` | the two DAC netlists | `spice/` |
