@@ -295,7 +295,7 @@ def trunks(lay, ports):
     return spans
 
 
-def lead_capacitors(lay, spans, side, centre_y, first, second):
+def bypass_capacitors(lay, spans, side, centre_y, first, second):
     """Two MIM capacitors between first and second, one beside each end of the input pair.
 
     The left one has its top plate on first and the right one on second, so each net
@@ -436,8 +436,8 @@ def draw():
 
     spans = trunks(lay, PORTS)
 
-    # Lead capacitors across the degeneration, beside the input pair
-    lead_capacitors(lay, spans, 15.7, 33.0, "sl", "sr")
+    # Bypass capacitors across the degeneration, beside the input pair
+    bypass_capacitors(lay, spans, 15.7, 33.0, "sl", "sr")
     return lay
 
 

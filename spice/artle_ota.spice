@@ -2,7 +2,7 @@
 .subckt artle_ota vdd vss inp inn out vbp vkeep vdump vt1 vt2 vcasp
 
 * Names: T tail, IN input, MB and MO NMOS mirror input and output bottoms, MC and MT their cascodes, PI and PO PMOS mirror,
-* SKI SDI SKO SDO steering keep and dump (input, output), KC keep cascode, SB SC sink and its cascode, RD degeneration, CD lead capacitors; L and R halves.
+* SKI SDI SKO SDO steering keep and dump (input, output), KC keep cascode, SB SC sink and its cascode, RD degeneration, CD bypass capacitors; L and R halves.
 
 * Left half: inn drives it, so its kept current sources into out
 
@@ -125,7 +125,7 @@ XRD8 rd7 rd8 vss sky130_fd_pr__res_high_po w=0.35 l=110
 XRD9 rd8 rd9 vss sky130_fd_pr__res_high_po w=0.35 l=110
 XRD10 rd9 sr vss sky130_fd_pr__res_high_po w=0.35 l=110
 
-* Lead capacitors across the degeneration, 1 pF for a zero at 150 kHz and 3 deg more margin at the highest cutoff
+* Bypass capacitors across the degeneration, 1 pF for a zero at 150 kHz and 3 deg more margin at the highest cutoff
 * One each way, so sl and sr each carry one bottom plate
 XCDL sl sr sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 XCDR sr sl sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7

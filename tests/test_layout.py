@@ -92,7 +92,7 @@ def test_only_vss_ties_the_substrate(drawn):
         assert inside == (net == "vdd")
 
 
-def test_lead_capacitors_match_about_the_centre(drawn):
+def test_bypass_capacitors_match_about_the_centre(drawn):
     capm = layout.LAYERS["capm"]
     plates = sorted((tuple(map(tuple, p.bounding_box())) for p in drawn.cell.polygons
                      if (p.layer, p.datatype) == capm))

@@ -159,7 +159,7 @@ From the bottom up:
 | Rows | Devices | Matching |
 |---|---|---|
 | Degeneration | ten res_high_po pieces of 0.35 by 110 um, side by side, in series | a dummy piece at each end, both heads on vss |
-| Lead capacitors | two MIM capacitors of 15.7 by 15.7 um (0.5 pF each) between sl and sr, one each way | one on each side of the input pair, mirrored about the centre line, so sl and sr each carry one bottom plate |
+| Bypass capacitors | two MIM capacitors of 15.7 by 15.7 um (0.5 pF each) between sl and sr, one each way | one on each side of the input pair, mirrored about the centre line, so sl and sr each carry one bottom plate |
 | Input pair | 14 fingers of 10 um for each device, in two rows | common centroid (left device bottom left and top right), a dummy finger at each row end, n-tap guard ring |
 | Tails | 18 units of 6/16 um in six stacks of three | left and right stacks interdigitated, L R L over R L R |
 | NMOS mirrors | each 4-stack of 2.5/20 um as two stacks of two | each half's input and output stacks cross-coupled over two rows, halves mirrored about the centre line |
@@ -172,7 +172,7 @@ The NMOS rows lie in one p-tap ring on vss, the only net that taps the substrate
 PMOS rows in two n-wells, each in an n-tap ring on vdd. Each ring has a tap rung between
 every two rows, which keeps every diffusion within 15 um of a tap. Every contact rises on
 met1 to a met2 track in the channel below or above its row, and a net with tracks in more
-than one channel joins them on one met3 trunk. The lead capacitors reach the sl and sr
+than one channel joins them on one met3 trunk. The bypass capacitors reach the sl and sr
 trunks by two met4 lines. Every port is labelled with its schematic name on its trunk or
 track.
 
