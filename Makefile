@@ -9,7 +9,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 export OPENBLAS_NUM_THREADS = 1
 
-.PHONY: all test build pytest signoff gmid dacs gds layout-picture layout-record codemap settings fine-range corners crossings dc-sweep thd-reference noise-replica degeneration-models clean
+.PHONY: all test build pytest signoff gmid dacs gds model model-record layout-picture layout-record codemap settings fine-range corners crossings dc-sweep thd-reference noise-replica degeneration-models clean
 
 # Typical benches and their results table
 all: gds
@@ -18,7 +18,7 @@ all: gds
 # Generated netlists, Python tests, then every configuration's sign-off
 test: build pytest signoff
 
-build: dacs gds
+build: dacs gds model
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -37,6 +37,17 @@ gmid:
 
 dacs:
 	$(PYTHON) tools/make_dacs.py
+
+# Behavioural model, compiled by OpenVAF
+model: build/model/artle.osdi
+
+build/model/artle.osdi: model/artle.va
+	@mkdir -p build/model
+	openvaf model/artle.va -o build/model/artle.osdi
+
+# Model bench at every locked corner, with its cards, recorded in runs/model
+model-record: gds model
+	$(PYTHON) tools/model_record.py --workers $(WORKERS)
 
 # OTA core layout, and its picture in doc/
 gds:

@@ -1,12 +1,17 @@
 * ARTLE testbench fixture
 
+* Reference, a mirror output that sinks 50 nA from the ibias pin
+.subckt artle_reference vdd vss ibias
+Iref vdd refdiode 50n
+XMref refdiode refdiode vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMout ibias refdiode vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends artle_reference
+
 * Source impedance, ADC load and reference for one filter
 .subckt artle_fixture vdd vss source vin vout ibias
 Rsource source vin 10k
 Cadc vout vss 2p
-Iref vdd refdiode 50n
-XMref refdiode refdiode vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMout ibias refdiode vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xreference vdd vss ibias artle_reference
 .ends artle_fixture
 
 * Code pins, each a full-swing level that follows the supply

@@ -198,3 +198,57 @@ stability bench; the copies are not kept). With more margin the closed loop rise
 cutoff falls by about 8 % (20.4 to 18.7 kHz at tt, 14.7 kHz at ss_cold against the
 specification's 10 kHz). The capacitors are drawn beside the input pair, on met3 and met4
 over the n-well, and join the sl and sr trunks by met4 lines.
+
+Share and copy factor that do not separate
+------------------------------------------
+
+The first model took the transconductance as gm0 · s(Vgc) · a(Vt2), with the share read
+from the coarse code alone and the copy factor from the fine code alone. The OTA alone at
+tt does not follow it: the transconductance at fine 0 over that at fine 31 is 0.357 at
+coarse 0 and 0.454 at coarse 63, so a separable model would be up to 27 % off at the top
+codes. The DC node voltages of the PMOS mirror input do not move with the coarse code
+(pl within 0.1 mV from coarse 0 to 20), and the mechanism has not been isolated. The
+interaction is close to one product: ln G less its best additive fit in coarse and fine
+leaves a second singular value 130 times below the first. The model now carries two
+squeeze terms that set in as the kept share rises, one on the share and one that scales
+with (−ln a)^p. The 13-coefficient fit leaves at most 0.4 % at the 68 OTA points of each
+locked corner (``runs/model/bench_CORNER.txt``), and a plain logistic share alone left 16 %.
+
+Output admittance without the inn gate
+--------------------------------------
+
+The first output run of the OTA alone held inn at a source, so it missed the inn gate
+capacitance that the loop hangs on vout. The model then read every 5 pF cutoff about 3 %
+high at tt, at low codes as at high ones, while the 50 pF cutoffs agreed within 0.7 %. The
+run now ties inn to out through a 0 V source and moves inp with them, so no differential
+signal reaches the pair, and the capacitance it returns at tt is 0.25 pF instead of
+0.04 pF.
+
+Roll-off poles fitted in radians a second
+------------------------------------------
+
+The roll-off fit divided s = 2πjf by pole values that the model then read in hertz, so the
+compiled model put its poles 6.3 times higher than the fit did, and its top 5 pF cutoff at
+tt read 13.3 kHz against 19.6 kHz from the fit's own closed loop. The fit now divides jf by
+the poles in hertz. ``tests/test_model.py`` checks the compiled model against the
+second-order answer for one pole at three times the unity-gain frequency.
+
+Coarse DAC sweep that noopiter does not cover
+---------------------------------------------
+
+A DC sweep of the coarse code through the DAC alone stopped at ff_hot with the
+res_xhigh_po overflow message ("out of range for ^") although the deck set noopiter, which
+acts on ``.op`` and not on the first point of a ``dc`` sweep. The run now sets each code
+with ``alter`` and makes one ``.op`` a code, each starting from the last solution (about
+10 s for 64 codes).
+
+Slow DC sweeps under the simulator set-up of signoff
+----------------------------------------------------
+
+The differential sweep of the OTA alone took 88 s inside the model bench and 4 s as a plain
+ngspice run of the same deck. The ``.spiceinit`` that signoff gives every run sets
+ngbehavior=hsa, and with it each of the 201 sweep points went through gmin stepping. The
+sweep now has 41 points of 12.5 mV, which the three-coefficient fit of the pair needs no
+more than. The transistor sweep of the model bench runs at the same speed with or without
+that setting, so it keeps signoff's set-up, the one every plain bench runs under.
+

@@ -4,7 +4,8 @@ Design review
 The ARTLE plan was reviewed before design work began, and the first cut, the schematic that
 meets every binding row at the locked corners, was reviewed again. Findings R1 to R11 come
 from the first review, each with a failing case worked by hand from the kit's model files,
-R12 to R14 from the second, and R17 from the review of the drawn core's plan. The table
+R12 to R14 from the second, R17 from the review of the drawn core's plan, and R15, R16
+and R18 from the review of the model's plan. The table
 gives the fix that the netlists carry, or the reason for none, and the test or run that
 covers it. A run named here is recorded under ``runs/`` or is a row of ``signoff run
 signoff/artle.toml``, which CI makes at the four locked corners (tt, ss_cold, ss_hot,
@@ -196,3 +197,45 @@ Findings
        corners), and the swapped coarse outputs are still caught by fc_min_50p. The patched
        layout passes DRC and LVS (``signoff run signoff/artle_ota.toml --only drc,lvs`` on
        a patched copy), so the catch comes from D, not from a broken extraction.
+   * - R15
+     - high
+     - A single-pole model scales the cutoff exactly as 1/C at a fixed code, but on the
+       typical code map fc(5 pF)/fc(50 pF) at fine 31 rises from 7.42 at coarse 0 to 11.34
+       at coarse 63. The mirror poles lift the 5 pF cutoff by up to 53 % where the 1 to
+       10 kHz targets lie, so such a model cannot hold 5 % there.
+     - The model carries the OTA's transconductance roll-off as four first-order lags on
+       internal nodes with ``ddt``: a fixed NMOS mirror pole, a PMOS mirror pole that scales
+       with the mirrors' current ratio, and keep-cascode and sink-mirror poles that scale
+       with the kept current. ``artle/fit.py`` fits them at each corner from ``.ac`` runs of
+       the OTA alone, 10 mHz to 10 MHz at 41 points.
+     - The model bench of ``signoff run signoff/artle.toml`` at the four locked corners,
+       whose 35 triples hold coarse 58, 60, 62 and 63 at fine 31 and coarse 63 at fine 0,
+       8, 16 and 24, all at 5 pF. ``make model-record`` (``runs/model/bench_CORNER.txt``):
+       at those codes the model is within 2.2 % at every corner (−2.16 % at ff_hot, coarse
+       63, fine 16), and within 3.1 % over all triples. ``tests/test_model.py`` checks the
+       compiled model against the closed-form cutoff of a loop with one pole.
+   * - R16
+     - medium
+     - One MIM unit is 1.67 pF at tt, 1.87 pF at cap high and 1.47 pF at cap low, so the
+       loads are 7.06 and 52.2 pF at tt, 7.67 and 58.3 pF at the ss corners and 6.47 and
+       46.3 pF at ff_hot. Fixed load values are 8 to 12 % off at three corners.
+     - The fit reads both loads from an ``.ac`` run of artle_cap_bank alone at each corner,
+       and adds the OTA's output capacitance from an ``.ac`` run of the extracted core with
+       inn tied to out, and the top level's wire load on vout.
+     - model_fc at the four locked corners (``runs/model/bench_CORNER.txt``): at 50 pF the
+       model is within 0.7 % at every corner. The first output run held inn at a source,
+       missed the 0.21 pF of the inn gate and read 5 pF cutoffs 3 % high (design notes,
+       Output admittance without the inn gate).
+   * - R18
+     - high
+     - The model bench refits from the patched blocks, so model_fc compares a faulty model
+       with equally faulty transistors. A fine-string feed at half current takes the fine
+       range at ff_hot from 1.91 to about 1.4 times, still above the largest coarse step
+       there (about 1.19), so a row on gaps between cutoffs does not fail either, and the
+       fault would rerun the costliest bench at four corners.
+     - Rows on the model's own figures against the design budget (the fine range at coarse
+       21 at least 1.6 times at every corner, and the reach), in a short command bench at
+       which the planted fault is aimed.
+     - Not built yet: the short bench, its rows and the planted fault come with the tuning
+       routine.
+

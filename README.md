@@ -89,8 +89,9 @@ across the degeneration add a zero at 147 kHz to the pair's transconductance, wh
 the margin from 64.3 deg to that figure, at the cost of about 8 % of the top cutoff
 (`doc/design_notes.rst`, Phase margin below its target at ff_hot).
 
-The model's agreement with the transistors (model_fc) has no figure yet, because the model
-is not built. `signoff/pending` lists it with every other open item.
+The model's agreement with the transistors (model_fc, at most 5 % over the sweep) is 1.89 %
+at tt, 1.72 % at ss_cold, 2.06 % at ss_hot and 3.07 % at ff_hot (`make model-record`,
+`runs/model/bench_CORNER.txt`). Behavioural model below says how the figure is made.
 
 ### Crossings
 
@@ -143,6 +144,85 @@ extracted core.
 | 1 Hz | 1 (50 pF) | 6 | 30 | 0.985 Hz |
 | 50 Hz | 1 (50 pF) | 29 | 28 | 49.3 Hz |
 | 1 kHz | 0 (5 pF) | 35 | 30 | 995 Hz |
+
+## Behavioural model
+
+`model/artle.va` is a Verilog-A model of the whole filter with the pins of `artle`, which
+OpenVAF compiles into `build/model/artle.osdi` (`make model`). It reads each code pin as a
+level against vdd/2 and computes, from the codes and its coefficients,
+
+- vkeep and vdump as straight lines in the coarse code, and vt1 − vt2 as the fine string's
+  design offsets times a fitted scale,
+- the low-frequency transconductance G = gm0 · s(Vgc) · a(vt1 − vt2), with the share s a
+  logistic in 2 Vgc and the incremental copy factor a a cubic in ln a, each with a squeeze
+  term that sets in as the kept share rises (see Design notes, Share and copy factor that do
+  not separate),
+- the output current G · (pair_v + degeneration_v) · x, where x = tanh((vin − vout − vos −
+  degeneration_v · x) / pair_v) is the degenerated pair's large-signal characteristic, solved
+  on an internal node, so the model carries the pair's distortion,
+- four first-order lags on internal nodes with `ddt`: a fixed NMOS mirror pole, a PMOS mirror
+  pole that scales with the mirrors' current ratio, and a keep-cascode and a sink-mirror pole
+  that scale with the kept current, the sink pole on the half of the signal that passes the
+  sink mirror,
+- the output conductance against the kept current, the output capacitance (with the inn gate
+  that the loop hangs on vout), the bank's 5 or 50 pF and the top level's wire load on vout,
+- the supply current, a diode-like load on ibias, and the input-referred white and flicker
+  noise as a noise voltage in series with vin.
+
+The 2 pF ADC load and the 10 kohm source stay in your deck. Every coefficient is fitted by
+`artle/fit.py` from block runs at one corner (`artle/blocks.py`):
+
+| Coefficients | Block run |
+|---|---|
+| keep_top, keep_step, dump_bottom, dump_step | the coarse DAC alone, every code, `.op` |
+| vt1, fine_scale | the fine DAC with its bias block, every code, `.op` |
+| gm0, share, copy and squeeze terms | the OTA alone with its bias, output held at 0.4 V, `.ac` at 10 mHz at 68 points: every fine code at coarse 0, 17 coarse codes at fine 31, and 20 points between |
+| pole_nmos, pole_pmos, pole_keep, pole_sink | the same runs from 10 mHz to 10 MHz at 41 of the points, up to six times each point's 5 pF cutoff |
+| gout_top, gout_power, cout | the OTA alone with inn tied to out and inp moving with them, `.ac`, 6 points |
+| vos, ileak | the OTA's output current at zero input, at the same 68 points |
+| pair_v, degeneration_v | a DC sweep of vin − vout over ±0.25 V at coarse 28, fine 31 |
+| cbank5, cbank50 | the bank alone, `.ac`, both selects |
+| noise_white, noise_flicker | `.noise` of the blocks wired as the filter at the 50 Hz setting |
+| isupply, isupply_ratio, vsg_ref | the supply currents and the ibias pin of the runs above |
+
+The model bench (`benches/model.py`, bench model of `signoff/artle.toml`) makes these runs
+through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` at each corner, fits, writes the card, and
+then simulates the compiled model and the whole filter on transistors, with the OTA core
+extracted, at 35 code triples: both loads, coarse codes from 0 to 63 at fine 31 and 0, fine
+codes across coarse 21, 42 and 63, and the top 5 pF codes 58, 60, 62 and 63. Each cutoff
+comes from an `.ac` run in the bench fixture. The bench prints the worst error over the
+triples as fc_err_pct and exits non-zero if a simulation or a fit fails. `make model-record`
+runs it at the four locked corners and records each corner's card and per-triple table in
+`runs/model/` (about 3 min, four corners side by side).
+
+| Figure (runs/model/bench_CORNER.txt) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Worst cutoff error, 35 triples (fc_err_pct) | 1.89 % | 1.72 % | 2.06 % | 3.07 % |
+| Worst at 50 pF | 0.61 % | 0.31 % | 0.27 % | 0.67 % |
+| Worst at the top 5 pF codes (coarse 58 to 63) | −1.03 % | −0.64 % | +0.84 % | −2.16 % |
+| Triple of the worst error | 5 pF, 0, 31 | 5 pF, 0, 31 | 5 pF, 0, 31 | 5 pF, 0, 31 |
+
+The largest errors sit at the lowest 5 pF codes, where the kept current is a few
+picoamperes, and the model's cutoff is the higher one there at every corner. The cause has
+not been isolated. The fit's residuals are printed in each record: the DACs are within 12 uV of their
+lines, and the low-frequency transconductance within 0.4 % at every point.
+
+To use the model in your own deck, load the compiled model and a corner's card, and place it
+as an N instance with the pins of `artle`:
+
+    .control
+    pre_osdi build/model/artle.osdi
+    .endc
+    .include runs/model/artle_tt.lib
+    Nfilter vdd vss vin vout ibias c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 sel artle_tt
+
+The card holds the coefficients of one corner, fitted at that corner's temperature, and the
+model's thermal voltage follows the simulator's temperature, so keep to the card's corner.
+The model assumes the 50 nA reference. It makes no junction leakage beyond the fitted
+ileak, and its noise is fitted at the 50 Hz setting. If you simulate the transistor netlists
+in your own deck rather than the model, note that the coarse string's res_xhigh_po can
+overflow on ngspice's first Newton step ("out of range for ^"), and `.option noopiter`
+avoids it.
 
 ## Layout of the OTA core
 
@@ -226,7 +306,7 @@ inverters.
 
 ## Set-up and use
 
-Before the two commands below, you must have ngspice 45 and `signoff` on `PATH`, `PDK_ROOT`
+Before the two commands below, you must have ngspice 45, OpenVAF and `signoff` on `PATH`, `PDK_ROOT`
 set to a folder that holds `sky130A`, and Python 3.11 or later with pip. On a fresh machine,
 the first command installs the Python packages (and make and patch by apt-get, where they are
 missing), checks the rest, and runs the main job. The second runs the tests and the sign-off
@@ -258,6 +338,8 @@ Other targets record longer runs under `runs/`:
 | `make degeneration-models` | one degeneration piece under res_high_po and res_high_po_0p35, in the kit's ngspice library and in the combined model set that `signoff` uses, tt | `runs/degeneration/` |
 | `make noise-replica` | the noise bench with the coarse string as plain resistors, tt | `runs/noise_replica/` |
 | `make dc-sweep` | vin from 0.2 to 0.6 V at the 1 Hz setting and code 0, with vout − vin, the sink diode and the input tail | `runs/r2/` |
+| `make model` | the compiled model | `build/model/artle.osdi` |
+| `make model-record` | the model bench at the four locked corners, with each corner's card | `runs/model/` |
 | `make dacs` | the two DAC netlists | `spice/` |
 | `make gds` | the OTA core's layout | `build/gds/` |
 | `make layout-picture` | the layout and its picture | `doc/artle_ota_layout.png` |
@@ -269,7 +351,8 @@ Other targets record longer runs under `runs/`:
 |---|---|
 | ngspice 45 | every simulation, one thread a run |
 | SKY130 (sky130A) under `$PDK_ROOT` | models of nfet_01v8, pfet_01v8, res_high_po, res_xhigh_po and cap_mim_m3_1 |
-| Python 3.11 with NumPy, Matplotlib and pytest | measurements, code map, settings and tests |
+| Python 3.11 with NumPy, SciPy, Matplotlib and pytest | measurements, code map, settings, the model fit and tests |
+| OpenVAF | compiles the Verilog-A model for ngspice |
 | gdstk | draws the OTA core |
 | Magic, netgen and KLayout, run by `signoff` | DRC, LVS and extraction of the OTA core |
 | `signoff` | the project's sign-off |
