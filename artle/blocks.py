@@ -101,50 +101,46 @@ def complex_table(path, grid):
     return table[:, 0], table[:, 1] + 1j * table[:, 2]
 
 
-def coarse_dac(header, netlist, folder, vdd):
-    """vkeep, vdump and vcasp at every coarse code, and the string's supply current.
+def dac_run(header, netlist, folder, name, cells, bits, probes, vdd, string):
+    """One .op a code of a DAC, each code set with alter so that each point starts from the last.
 
-    Each code is set with alter, so each operating point starts from the last one.
+    Returns a row a code of the probed values.
     """
-    bits = [f"b{bit}" for bit in range(6)]
-    lines = [deck_head("ARTLE coarse DAC alone", header, netlist, string=True),
+    codes = 2 ** bits
+    lines = [deck_head(f"ARTLE {name.replace('_', ' ')}", header, netlist, string=string),
              DAC_OPTIONS,
              "Vsupply vdd 0 {vdd}",
-             *[f"Vb{bit} b{bit} 0 0" for bit in range(6)],
-             f"Xdac vdd 0 {' '.join(bits)} vkeep vdump vcasp artle_coarse_dac",
+             *[f"Vb{bit} b{bit} 0 0" for bit in range(bits)],
+             *cells,
              ""]
     steps = []
-    for code in range(COARSE_CODES):
-        steps += code_steps("b", 6, code, vdd)
-        steps += ["op", f"echo coarse_point {code} $&v(vkeep) $&v(vdump) $&v(vcasp) $&i(Vsupply)"]
-    log = spice.run("\n".join(lines) + control(steps), folder, "coarse_dac")
-    table = values(log, "coarse_point", 5)
-    if list(table[:, 0]) != list(range(COARSE_CODES)):
-        raise BlockError("coarse DAC run did not print every code once")
-    return {"keep_v": table[:, 1], "dump_v": table[:, 2], "casp_v": float(np.mean(table[:, 3])),
-            "supply_a": float(-np.mean(table[:, 4]))}
+    for code in range(codes):
+        steps += code_steps("b", bits, code, vdd)
+        steps += ["op", f"echo {name}_point {code} " + " ".join(f"$&{probe}" for probe in probes)]
+    log = spice.run("\n".join(lines) + control(steps), folder, name)
+    table = values(log, f"{name}_point", len(probes) + 1)
+    if list(table[:, 0]) != list(range(codes)):
+        raise BlockError(f"{name} run did not print every code once")
+    return table[:, 1:]
+
+
+def coarse_dac(header, netlist, folder, vdd):
+    """vkeep, vdump and vcasp at every coarse code, and the string's supply current."""
+    table = dac_run(header, netlist, folder, "coarse_dac",
+                    ["Xdac vdd 0 b0 b1 b2 b3 b4 b5 vkeep vdump vcasp artle_coarse_dac"], 6,
+                    ["v(vkeep)", "v(vdump)", "v(vcasp)", "i(Vsupply)"], vdd, string=True)
+    return {"keep_v": table[:, 0], "dump_v": table[:, 1], "casp_v": float(np.mean(table[:, 2])),
+            "supply_a": float(-np.mean(table[:, 3]))}
 
 
 def fine_dac(header, netlist, folder, vdd):
     """vt1 and vt2 at every fine code, with the bias block that feeds the string."""
-    bits = [f"b{bit}" for bit in range(5)]
-    lines = [deck_head("ARTLE fine DAC and bias", header, netlist),
-             DAC_OPTIONS,
-             "Vsupply vdd 0 {vdd}",
-             *[f"Vb{bit} b{bit} 0 0" for bit in range(5)],
-             "Xreference vdd 0 ibias artle_reference",
+    cells = ["Xreference vdd 0 ibias artle_reference",
              "Xbias vdd 0 ibias vt1 vbn artle_bias",
-             f"Xdac vdd 0 {' '.join(bits)} vt1 vt2 vbn artle_fine_dac",
-             ""]
-    steps = []
-    for code in range(FINE_CODES):
-        steps += code_steps("b", 5, code, vdd)
-        steps += ["op", f"echo fine_point {code} $&v(vt1) $&v(vt2) $&v(ibias)"]
-    log = spice.run("\n".join(lines) + control(steps), folder, "fine_dac")
-    table = values(log, "fine_point", 4)
-    if list(table[:, 0]) != list(range(FINE_CODES)):
-        raise BlockError("fine DAC run did not print every code once")
-    return {"vt1_v": table[:, 1], "vt2_v": table[:, 2], "ibias_v": float(np.mean(table[:, 3]))}
+             "Xdac vdd 0 b0 b1 b2 b3 b4 vt1 vt2 vbn artle_fine_dac"]
+    table = dac_run(header, netlist, folder, "fine_dac", cells, 5, ["v(vt1)", "v(vt2)", "v(ibias)"], vdd,
+                    string=False)
+    return {"vt1_v": table[:, 0], "vt2_v": table[:, 1], "ibias_v": float(np.mean(table[:, 2]))}
 
 
 def cap_bank(header, netlist, folder):

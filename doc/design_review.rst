@@ -70,8 +70,13 @@ Findings
      - With the output cascode in triode the cutoff follows the incremental copy factor,
        about the square of the DC ratio. A model fitted from DC ratios is 44 % off at low
        fine codes.
-     - The model will take the incremental copy factor from small-signal runs.
-     - Not run yet. The model and its model_fc row are not built.
+     - The model takes the incremental copy factor from ``.ac`` runs of the OTA alone at
+       every fine code's vt2, each read as a transconductance at 10 mHz, never from DC
+       current ratios.
+     - The model bench at the four locked corners (``runs/model/bench_CORNER.txt``): its
+       triples hold fine codes 0, 16 and 31 at 50 pF and 0, 8, 16, 24 and 31 at 5 pF, and the model is within
+       3.1 % of the transistors over them. The mirrors' DC current ratio enters the model
+       only as the square root of the fitted copy factor, to scale the PMOS mirror pole.
    * - R5
      - medium
      - The plan's offset budget used less mismatch than the kit has, so the 1.5 mV stretch
