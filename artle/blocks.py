@@ -9,6 +9,7 @@ from artle import measure, spice
 
 ROOT = spice.ROOT
 FIXTURE = ROOT / "benches" / "fixture.spice"
+TOP = ROOT / "spice" / "artle.spice"
 OPTIONS = ".option gmin=1e-15 abstol=1e-15 reltol=1e-4"
 DAC_OPTIONS = ".option reltol=1e-6 vntol=1e-8"
 COARSE_CODES = 64
@@ -56,12 +57,6 @@ def deck_head(title, header, netlist, string=False):
     else:
         lines.append(OPTIONS)
     return "\n".join(lines + [""])
-
-
-def code_lines(prefix, nodes, parameter):
-    """Bench levels for one code, each node at vdd or 0 by its bit."""
-    return [f"E{prefix}{bit} {node} 0 vdd 0 {{floor({parameter}/{2 ** bit})-2*floor({parameter}/{2 ** (bit + 1)})}}"
-            for bit, node in enumerate(nodes)]
 
 
 def code_steps(prefix, count, code, vdd):
@@ -167,22 +162,27 @@ def cap_bank(header, netlist, folder):
     return result
 
 
-def ota_lines(header, netlist, title):
-    """The OTA alone with its bias, the fine string that loads vt1, and bench sources on every other gate."""
+DIFFERENTIAL_DRIVE = (f"Vinp inp 0 dc {INPUT_CM_V} ac 0.5",
+                      f"Vinn inn 0 dc {INPUT_CM_V} ac 0.5 180",
+                      f"Vout out 0 dc {OUTPUT_V}")
+
+
+def ota_lines(header, netlist, title, drive=DIFFERENTIAL_DRIVE):
+    """The OTA alone with its bias, the fine string that loads vt1, and bench sources on every other gate.
+
+    drive holds the sources on inp, inn and out.
+    """
     return [deck_head(title, header, netlist),
-            ".param keep=0.8 dump=0.6 t2=0.5 casp=0.3 vd=0",
             "Vsupply vdd 0 {vdd}",
             "Xreference vdd 0 ibias artle_reference",
             "Xbias vdd 0 ibias vt1 vbn artle_bias",
             "* Fine string at code 31, its own vt2 left on a net of its own",
             "Xfine vdd 0 vdd vdd vdd vdd vdd vt1 vt2_string vbn artle_fine_dac",
-            "Vkeep vkeep 0 {keep}",
-            "Vdump vdump 0 {dump}",
-            "Vt2 vt2 0 {t2}",
-            "Vcasp vcasp 0 {casp}",
-            f"Vinp inp 0 dc {{{INPUT_CM_V}+vd/2}} ac 0.5",
-            f"Vinn inn 0 dc {{{INPUT_CM_V}-vd/2}} ac 0.5 180",
-            f"Vout out 0 dc {OUTPUT_V}",
+            "Vkeep vkeep 0 0",
+            "Vdump vdump 0 0",
+            "Vt2 vt2 0 0",
+            "Vcasp vcasp 0 0",
+            *drive,
             "Xota vdd 0 inp inn out ibias vkeep vdump vt1 vt2 vcasp artle_ota",
             ""]
 
@@ -233,33 +233,26 @@ def ota_transconductance(header, netlist, folder, named_points, casp):
 
 
 def ota_output(header, netlist, folder, named_points, casp):
-    """Admittance of out with inn tied to it and inp moving with it, and of inp, at each point.
+    """Admittance of out with inn tied to it and inp moving with it, at each point.
 
     With no differential signal the transconductance drops out, so what is left is what the loop
     hangs on vout besides the load: the output conductance, the output capacitance and the
     capacitance of the inn gate.
     """
     per_decade, start, stop = OUTPUT_AC
-    lines = ota_lines(header, netlist, "ARTLE OTA output admittance")
-    lines = [line for line in lines if not line.startswith(("Vinp ", "Vinn ", "Vout "))]
-    lines.insert(-2, f"Vinp inp 0 dc {INPUT_CM_V} ac 1")
-    lines.insert(-2, "Vinn inn out 0")
-    lines.insert(-2, f"Vout out 0 dc {OUTPUT_V} ac 1")
+    lines = ota_lines(header, netlist, "ARTLE OTA output admittance",
+                      (f"Vinp inp 0 dc {INPUT_CM_V} ac 1", "Vinn inn out 0", f"Vout out 0 dc {OUTPUT_V} ac 1"))
     steps = []
     for name, point in named_points.items():
         steps += set_point(point, casp)
-        steps += [f"ac dec {per_decade} {start:g} {stop:g}", f"wrdata output_{name}.txt i(Vout) i(Vinp)",
+        steps += [f"ac dec {per_decade} {start:g} {stop:g}", f"wrdata output_{name}.txt i(Vout)",
                   "destroy all"]
     spice.run("\n".join(lines) + control(steps), folder, "ota_output")
     result = {}
-    rows = sweep_rows(OUTPUT_AC)
     for name in named_points:
-        table = measure.read_table(pathlib.Path(folder) / f"output_{name}.txt", 6, min_rows=rows)
-        if len(table) != rows:
-            raise BlockError(f"output_{name}.txt: {len(table)} rows, expected {rows}")
-        # i(V) flows into each source's positive end, so each admittance is its negative
-        result[name] = {"freq": table[:, 0], "out": -(table[:, 1] + 1j * table[:, 2]),
-                        "inp": -(table[:, 4] + 1j * table[:, 5])}
+        freq, current = complex_table(pathlib.Path(folder) / f"output_{name}.txt", OUTPUT_AC)
+        # i(Vout) flows into the source's positive end, so the admittance is its negative
+        result[name] = {"freq": freq, "out": -current}
     return result
 
 
@@ -279,24 +272,17 @@ def ota_sweep(header, netlist, folder, point, casp):
 
 
 def filter_noise(header, netlist, folder, setting):
-    """Input-referred noise density of the blocks wired as the filter, at one setting."""
+    """Input-referred noise density of the whole filter at one setting, wired as the noise bench."""
     coarse, fine, select = setting
     per_decade, start, stop = NOISE_AC
-    coarse_bits = [f"c{bit}" for bit in range(6)]
-    fine_bits = [f"f{bit}" for bit in range(5)]
-    lines = [deck_head("ARTLE blocks as the filter, noise", header, netlist, string=True),
-             f".param coarse={coarse} fine={fine} select={select}",
+    lines = [deck_head("ARTLE filter noise", header, netlist, string=True),
+             f".include {TOP}",
              "Vsupply vdd 0 {vdd}",
-             *code_lines("c", coarse_bits, "coarse"),
-             *code_lines("f", fine_bits, "fine"),
-             "Esel sel 0 vdd 0 {select}",
              f"Vsource source 0 dc {INPUT_CM_V} ac 1",
              "Xfixture vdd 0 source vin vout ibias artle_fixture",
-             "Xbias vdd 0 ibias vt1 vbn artle_bias",
-             f"Xcoarse vdd 0 {' '.join(coarse_bits)} vkeep vdump vcasp artle_coarse_dac",
-             f"Xfine vdd 0 {' '.join(fine_bits)} vt1 vt2 vbn artle_fine_dac",
-             "Xota vdd 0 vin vout vout ibias vkeep vdump vt1 vt2 vcasp artle_ota",
-             "Xbank vdd 0 vout sel artle_cap_bank",
+             f"Xcodes vdd 0 c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 sel artle_codes coarse={coarse} fine={fine} "
+             f"select={select}",
+             "Xfilter vdd 0 vin vout ibias c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 sel artle",
              ""]
     steps = ["op", f"noise v(vout) Vsource dec {per_decade} {start:g} {stop:g}", "setplot noise1",
              "wrdata filter_noise.txt inoise_spectrum", "destroy all"]
@@ -339,7 +325,7 @@ def collect(header, netlist, folder, setting_50hz, vdd):
     sweep_name = f"c{SWEEP_POINT[0]:02d}_f{SWEEP_POINT[1]:02d}"
     print(f"[blocks] OTA alone, differential sweep at {sweep_name}", flush=True)
     sweep = ota_sweep(header, netlist, folder, named[sweep_name][0], coarse["casp_v"])
-    print(f"[blocks] blocks as the filter, noise at coarse {setting_50hz[0]}, fine {setting_50hz[1]}", flush=True)
+    print(f"[blocks] whole filter, noise at coarse {setting_50hz[0]}, fine {setting_50hz[1]}", flush=True)
     noise = filter_noise(header, netlist, folder, setting_50hz)
     return {"coarse": coarse, "fine": fine, "bank": bank, "points": named,
             "transconductance": transconductance, "output": output, "sweep": sweep, "noise": noise}

@@ -12,6 +12,7 @@ from artle import blocks
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DACS = ROOT / "tools" / "make_dacs.py"
 TOP = ROOT / "spice" / "artle.spice"
+MODEL = ROOT / "model" / "artle.va"
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 
@@ -146,6 +147,7 @@ def fit_transconductance(data, dacs, ut):
     if np.any(measured <= 0):
         raise FitError("a low-frequency transconductance is not positive")
     log_g = np.log(measured)
+    # The share squeeze puts gm0 near e^4.7 times the largest measured transconductance
     p = np.array(START, dtype=float)
     p[0] = log_g.max() + 4.7
 
@@ -236,19 +238,18 @@ def fit_rolloff(data, coefficients, points, ut):
 
 def fit_output(data, coefficients, points, ut):
     """Output conductance against kept current, and the output capacitance."""
-    kept, conductance, capacitances, inputs = [], [], [], []
+    kept, conductance, capacitances = [], [], []
     for name, record in data["output"].items():
         vgc, below, _ = points[name]
         kept.append(float(kept_and_ratio(coefficients, np.array(vgc), np.array(below), ut)[0]))
         conductance.append(record["out"][0].real)
         capacitances.append(capacitance(record["freq"], record["out"], OUTPUT_CAPACITANCE_AT_HZ))
-        inputs.append(capacitance(record["freq"], record["inp"], OUTPUT_CAPACITANCE_AT_HZ))
     kept, conductance = np.array(kept), np.array(conductance)
     if np.any(conductance <= 0):
         raise FitError("an output conductance is not positive")
     power, log_scale = np.polyfit(np.log(kept), np.log(conductance), 1)
     return ({"gout_top": float(math.exp(log_scale)), "gout_power": float(power),
-             "cout": float(np.mean(capacitances)), "cin": float(np.mean(inputs))},
+             "cout": float(np.mean(capacitances))},
             {"gout_residual": float(np.abs(log_scale + power * np.log(kept) - np.log(conductance)).max())})
 
 
@@ -351,12 +352,22 @@ def fit(data, corner_celsius, vdd):
     coefficients["cbank50"] = capacitance(*data["bank"][1], CAPACITANCE_AT_HZ)
     coefficients["cwire"] = wire_capacitance()
     coefficients["vsg_ref"] = float(vdd - data["fine"]["ibias_v"])
-    coefficients["tfit"] = float(corner_celsius)
     return coefficients, report
 
 
+def model_parameters(source=MODEL):
+    """Names of the parameters that the Verilog-A model declares."""
+    return set(re.findall(r"^\s*parameter real (\w+)", pathlib.Path(source).read_text(), re.MULTILINE))
+
+
 def model_card(coefficients, name):
-    """A .model line for the compiled model, one parameter a continuation line."""
+    """A .model line for the compiled model, one parameter a continuation line.
+
+    ngspice ignores a parameter that the model lacks with only a warning, so a coefficient
+    that the model does not declare is refused here.
+    """
+    if unknown := sorted(set(coefficients) - model_parameters()):
+        raise FitError(f"the model declares no parameter {', '.join(unknown)}")
     lines = [f".model {name} artle"]
     for key in sorted(coefficients):
         lines.append(f"+ {key}={coefficients[key]:.9g}")

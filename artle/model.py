@@ -9,8 +9,6 @@ from artle import blocks, measure, spice
 ROOT = spice.ROOT
 MODEL_SOURCE = ROOT / "model" / "artle.va"
 MODEL_BINARY = ROOT / "build" / "model" / "artle.osdi"
-TOP = ROOT / "spice" / "artle.spice"
-FIXTURE = ROOT / "benches" / "fixture.spice"
 SWEEP = (20, 1e-3, 1e7)
 CODE_PINS = [f"c{bit}" for bit in range(6)] + [f"f{bit}" for bit in range(5)] + ["sel"]
 
@@ -81,7 +79,7 @@ def transistor_cutoffs(header, netlist, folder, triples, vdd):
     """Cutoff of the whole filter on transistors at each triple."""
     pins = " ".join(CODE_PINS)
     lines = [blocks.deck_head("ARTLE filter on transistors over code triples", header, netlist, string=True),
-             f".include {TOP}",
+             f".include {blocks.TOP}",
              "Vsupply vdd 0 {vdd}",
              f"Vsource source 0 dc {blocks.INPUT_CM_V} ac 1",
              "Xfixture vdd 0 source vin vout ibias artle_fixture",
@@ -92,13 +90,12 @@ def transistor_cutoffs(header, netlist, folder, triples, vdd):
     return cutoffs(folder, "transistors", triples)
 
 
-def model_lines(card, name, header=None):
+def model_lines(card, name, header):
     """Deck lines that load the compiled model and place it in the bench fixture."""
     pins = " ".join(CODE_PINS)
-    lines = [".control", f"pre_osdi {MODEL_BINARY}", ".endc", card]
-    if header:
-        lines.append(f".include {pathlib.Path(header).resolve()}")
-    lines += [f".include {FIXTURE}",
+    lines = [".control", f"pre_osdi {MODEL_BINARY}", ".endc", card,
+             f".include {pathlib.Path(header).resolve()}",
+             f".include {blocks.FIXTURE}",
               "Vsupply vdd 0 {vdd}",
               f"Vsource source 0 dc {blocks.INPUT_CM_V} ac 1",
               "Xfixture vdd 0 source vin vout ibias artle_fixture",

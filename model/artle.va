@@ -69,7 +69,6 @@ module artle(vdd, vss, vin, vout, ibias, coarse0, coarse1, coarse2, coarse3, coa
     parameter real vsg_slope = 0.07 from (0:inf);
     parameter real noise_white = 8.3e-12 from [0:inf);
     parameter real noise_flicker = 4.5e-11 from [0:inf);
-    parameter real tfit = 27.0;
 
     integer coarse, fine, select;
     real half, ut, vgc, vgc_top, below, s, s_top, log_a, log_a_top, log_g, log_top, g, ratio, kept;

@@ -172,6 +172,11 @@ def test_wire_capacitance_refuses_a_top_level_without_one(tmp_path):
         fit.wire_capacitance(top)
 
 
+def test_model_card_refuses_a_coefficient_that_the_model_lacks():
+    with pytest.raises(FitError, match="cin"):
+        fit.model_card({"gm0": 5.2e-5, "cin": 2e-13}, "artle_tt")
+
+
 def test_model_card_holds_every_coefficient_once():
     card = fit.model_card({"gm0": 5.2e-5, "vt1": 0.7476, "cbank5": 5.02e-12}, "artle_tt")
     lines = card.splitlines()

@@ -182,7 +182,7 @@ The 2 pF ADC load and the 10 kohm source stay in your deck. Every coefficient is
 | vos, ileak | the OTA's output current at zero input, at the same 68 points |
 | pair_v, degeneration_v | a DC sweep of vin − vout over ±0.25 V at coarse 28, fine 31 |
 | cbank5, cbank50 | the bank alone, `.ac`, both selects |
-| noise_white, noise_flicker | `.noise` of the blocks wired as the filter at the 50 Hz setting |
+| noise_white, noise_flicker | `.noise` of the whole filter at the 50 Hz setting, as the noise bench runs it |
 | isupply, isupply_ratio, vsg_ref | the supply currents and the ibias pin of the runs above |
 
 The model bench (`benches/model.py`, bench model of `signoff/artle.toml`) makes these runs
