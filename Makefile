@@ -2,6 +2,8 @@
 
 PYTHON ?= python3
 WORKERS ?= 4
+CORNER ?= tt
+TARGET ?=
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -9,7 +11,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 export OPENBLAS_NUM_THREADS = 1
 
-.PHONY: all test build pytest signoff gmid dacs gds model model-record layout-picture layout-record codemap settings fine-range corners crossings dc-sweep thd-reference noise-replica degeneration-models clean
+.PHONY: all test build pytest signoff gmid dacs gds model model-record tune tune-record layout-picture layout-record codemap settings fine-range corners crossings dc-sweep thd-reference noise-replica degeneration-models clean
 
 # Typical benches and their results table
 all: gds
@@ -48,6 +50,14 @@ build/model/artle.osdi: model/artle.va
 # Model bench at every locked corner, with its cards, recorded in runs/model
 model-record: gds model
 	$(PYTHON) tools/model_record.py --workers $(WORKERS)
+
+# Code triple for a target cutoff from a corner's recorded model card
+tune: model
+	$(PYTHON) -m artle.tune --target "$(TARGET)" --corner "$(CORNER)"
+
+# Tuning routine at every corner for a list of targets, recorded in runs/tune
+tune-record: model
+	$(PYTHON) tools/tune_record.py
 
 # OTA core layout, and its picture in doc/
 gds:

@@ -97,7 +97,7 @@ def complex_table(path, grid):
 
 
 def dac_run(header, netlist, folder, name, cells, bits, probes, vdd, string):
-    """One .op a code of a DAC, each code set with alter so that each point starts from the last.
+    """One .op a code of a DAC, each code set with alter.
 
     Returns a row a code of the probed values.
     """
@@ -190,8 +190,9 @@ def ota_lines(header, netlist, title, drive=DIFFERENTIAL_DRIVE):
 def set_point(point, casp):
     """Control lines that move the gate sources to one point.
 
-    alter keeps the last solution as the start of the next operating point, where alterparam
-    would need a reset that parses the whole netlist again.
+    alter changes the sources in place, where alterparam would need a reset that parses the
+    whole netlist again. Note that each .op still starts afresh from ngspice's initial junction
+    voltages, not from the last solution, and goes through gmin stepping (about 0.3 s a point).
     """
     keep, dump, t2 = point
     return [f"alter Vkeep dc={keep:.9g}", f"alter Vdump dc={dump:.9g}", f"alter Vt2 dc={t2:.9g}",
@@ -307,8 +308,8 @@ def ota_points(coarse, fine):
     return named
 
 
-def collect(header, netlist, folder, setting_50hz, vdd):
-    """Every block run that the fit reads, at the corner that header sets."""
+def collect_cutoff(header, netlist, folder, vdd):
+    """The block runs that set the model's cutoff: both DACs, the bank and the OTA's admittances."""
     folder = pathlib.Path(folder)
     print("[blocks] coarse DAC alone, 64 codes", flush=True)
     coarse = coarse_dac(header, netlist, folder, vdd)
@@ -322,10 +323,17 @@ def collect(header, netlist, folder, setting_50hz, vdd):
     output_points = {name: named[name][0] for name in OUTPUT_POINTS}
     print(f"[blocks] OTA alone, output admittance at {len(output_points)} points", flush=True)
     output = ota_output(header, netlist, folder, output_points, coarse["casp_v"])
+    return {"coarse": coarse, "fine": fine, "bank": bank, "points": named,
+            "transconductance": transconductance, "output": output}
+
+
+def collect(header, netlist, folder, setting_50hz, vdd):
+    """Every block run that the fit reads, at the corner that header sets."""
+    folder = pathlib.Path(folder)
+    data = collect_cutoff(header, netlist, folder, vdd)
     sweep_name = f"c{SWEEP_POINT[0]:02d}_f{SWEEP_POINT[1]:02d}"
     print(f"[blocks] OTA alone, differential sweep at {sweep_name}", flush=True)
-    sweep = ota_sweep(header, netlist, folder, named[sweep_name][0], coarse["casp_v"])
+    data["sweep"] = ota_sweep(header, netlist, folder, data["points"][sweep_name][0], data["coarse"]["casp_v"])
     print(f"[blocks] whole filter, noise at coarse {setting_50hz[0]}, fine {setting_50hz[1]}", flush=True)
-    noise = filter_noise(header, netlist, folder, setting_50hz)
-    return {"coarse": coarse, "fine": fine, "bank": bank, "points": named,
-            "transconductance": transconductance, "output": output, "sweep": sweep, "noise": noise}
+    data["noise"] = filter_noise(header, netlist, folder, setting_50hz)
+    return data

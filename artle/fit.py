@@ -324,8 +324,8 @@ def fit_supply(data, coefficients, ut):
     return {"isupply": float(start + data["coarse"]["supply_a"]), "isupply_ratio": float(slope)}
 
 
-def fit(data, corner_celsius, vdd):
-    """Every model coefficient from one corner's block runs, and the fit's residuals."""
+def fit_cutoff(data, corner_celsius):
+    """The coefficients that set the model's cutoff, from the runs of blocks.collect_cutoff."""
     ut = thermal_voltage(corner_celsius)
     coefficients, report = {}, {}
     part, residual = fit_dacs(data["coarse"], data["fine"])
@@ -340,6 +340,16 @@ def fit(data, corner_celsius, vdd):
     part, residual = fit_output(data, coefficients, points, ut)
     coefficients.update(part)
     report.update(residual)
+    coefficients["cbank5"] = capacitance(*data["bank"][0], CAPACITANCE_AT_HZ)
+    coefficients["cbank50"] = capacitance(*data["bank"][1], CAPACITANCE_AT_HZ)
+    coefficients["cwire"] = wire_capacitance()
+    return coefficients, report, points
+
+
+def fit(data, corner_celsius, vdd):
+    """Every model coefficient from one corner's block runs, and the fit's residuals."""
+    ut = thermal_voltage(corner_celsius)
+    coefficients, report, points = fit_cutoff(data, corner_celsius)
     coefficients.update(fit_offset(data, points))
     part, residual = fit_sweep(data, points, coefficients)
     coefficients.update(part)
@@ -348,9 +358,6 @@ def fit(data, corner_celsius, vdd):
     coefficients.update(part)
     report.update(residual)
     coefficients.update(fit_supply(data, coefficients, ut))
-    coefficients["cbank5"] = capacitance(*data["bank"][0], CAPACITANCE_AT_HZ)
-    coefficients["cbank50"] = capacitance(*data["bank"][1], CAPACITANCE_AT_HZ)
-    coefficients["cwire"] = wire_capacitance()
     coefficients["vsg_ref"] = float(vdd - data["fine"]["ibias_v"])
     return coefficients, report
 

@@ -34,6 +34,11 @@ def bench_triples():
     return sorted(set(triples), key=lambda triple: (-triple[0], triple[1], triple[2]))
 
 
+def every_triple():
+    """All 4096 triples of the code map."""
+    return [(select, coarse, fine) for select in (1, 0) for coarse in range(64) for fine in range(32)]
+
+
 def triple_name(triple):
     select, coarse, fine = triple
     return f"s{select}_c{coarse:02d}_f{fine:02d}"

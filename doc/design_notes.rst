@@ -239,8 +239,9 @@ Coarse DAC sweep that noopiter does not cover
 A DC sweep of the coarse code through the DAC alone stopped at ff_hot with the
 res_xhigh_po overflow message ("out of range for ^") although the deck set noopiter, which
 acts on ``.op`` and not on the first point of a ``dc`` sweep. The run now sets each code
-with ``alter`` and makes one ``.op`` a code, each starting from the last solution (about
-10 s for 64 codes).
+with ``alter`` and makes one ``.op`` a code (about 10 s for 64 codes). Each ``.op`` starts
+afresh from ngspice's initial junction voltages rather than from the last solution, and
+noopiter sends it straight to gmin stepping, which is what keeps it clear of the overflow.
 
 Slow DC sweeps under the simulator set-up of signoff
 ----------------------------------------------------
@@ -252,3 +253,14 @@ sweep now has 41 points of 12.5 mV, which the three-coefficient fit of the pair 
 more than. The transistor sweep of the model bench runs at the same speed with or without
 that setting, so it keeps signoff's set-up, the one every plain bench runs under.
 
+
+Fine steps above 5 % at the bottom of the reach
+-----------------------------------------------
+
+Over the model's whole reach at ss_cold, the largest step between adjacent cutoffs that the
+tuning routine can give is 5.17 %, above the 5 % that the tuning_step row holds. It lies at
+0.10 Hz, between fine 2 and 3 of coarse 0 at 50 pF, where only coarse 0 and 1 overlap. At
+0 C the copy curve is steeper, so the fine range at coarse 0 is 4.1 times and its first
+steps exceed 5 %. The row is judged from the cutoff at or below 1 Hz to the one at or above
+10 kHz, the specification's range, where the largest step is 1.98 % at ss_cold. The bench
+prints the whole-reach figure as step_reach_pct, and it is not judged.

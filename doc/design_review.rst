@@ -238,9 +238,19 @@ Findings
        range at ff_hot from 1.91 to about 1.4 times, still above the largest coarse step
        there (about 1.19), so a row on gaps between cutoffs does not fail either, and the
        fault would rerun the costliest bench at four corners.
-     - Rows on the model's own figures against the design budget (the fine range at coarse
-       21 at least 1.6 times at every corner, and the reach), in a short command bench at
-       which the planted fault is aimed.
-     - Not built yet: the short bench, its rows and the planted fault come with the tuning
-       routine.
+     - Rows on the model's own figures against the design budget, in the short command
+       bench model_budget, which makes only the block runs that set the model's cutoff,
+       fits them and runs the compiled model at six triples, with no transistor sweep:
+       model_fine_range (the fine range at coarse 21, the smaller of the two loads, at least
+       1.6) and model_fc_min_50p and model_fc_max_5p (the model's reach). The planted fault
+       ``tests/faults/half_fine_string_feed.patch`` drops one of the two current units under
+       the fine string in ``tools/make_dacs.py``, and is aimed at model_fine_range.
+     - ``make model-record`` (``runs/model/bench_CORNER.txt``): without the fault the fine
+       range at coarse 21 is 2.72 at tt, 3.81 at ss_cold, 2.60 at ss_hot and 1.94 at
+       ff_hot. With the patch applied to a copy, model_budget at the four corners gave 1.15,
+       1.21, 1.15 and 1.10, lower than the 1.4 estimated here, because ln a is close to
+       quadratic in vt1 − vt2, so halving every tap's offset takes away more than half of
+       ln a. The faults check of ``signoff run signoff/artle.toml`` reruns model_budget at
+       the four corners for this fault. The bench takes 70 to 85 s a corner, most of it in
+       the 68 operating points of the OTA alone, against about 270 s for the model bench.
 

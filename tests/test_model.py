@@ -1,8 +1,9 @@
 """ARTLE behavioural model tests."""
 
+import json
 import math
+import pathlib
 import re
-import shutil
 import subprocess
 
 import numpy as np
@@ -12,29 +13,9 @@ from artle import blocks, fit, measure, model
 from artle.model import ModelError
 
 # Coefficients with the squeeze, roll-off and output terms switched off, so the cutoff is G / 2 pi C
-PLAIN = {
-    "keep_top": 0.775, "keep_step": 2.87e-3, "dump_bottom": 0.425, "dump_step": 2.87e-3,
-    "vt1": 0.75, "fine_scale": 1.0, "gm0": 1e-6, "share_v0": 0.0, "share_slope": 1.2,
-    "share_squeeze": 0.0, "share_knee": 1.0, "share_power": 1.0,
-    "copy1": 5.0, "copy2": 0.0, "copy3": 0.0, "copy_squeeze": 0.0, "copy_knee": 1.0, "copy_power": 1.0,
-    "copy_exponent": 1.0, "pole_nmos": 1e12, "pole_pmos": 1e12, "pole_keep": 1e15, "pole_sink": 1e15,
-    "pair_v": 0.06, "degeneration_v": 0.1, "gout_top": 0.0, "gout_power": 1.0, "cout": 0.0, "vos": 0.0,
-    "ileak": 0.0, "cbank5": 5e-12, "cbank50": 50e-12, "cwire": 0.0, "isupply": 2e-6, "isupply_ratio": 0.0,
-    "noise_white": 1e-14, "noise_flicker": 0.0,
-}
+PLAIN = json.loads((pathlib.Path(__file__).parent / "cases" / "plain_model.json").read_text())
 VDD = 1.8
 BENCH_LOAD_F = 2e-12
-
-
-@pytest.fixture(scope="module")
-def compiled(tmp_path_factory):
-    if shutil.which("openvaf") is None or shutil.which("ngspice") is None:
-        pytest.fail("openvaf and ngspice are needed to test the model")
-    folder = tmp_path_factory.mktemp("model")
-    binary = folder / "artle.osdi"
-    result = subprocess.run(["openvaf", str(model.MODEL_SOURCE), "-o", str(binary)], capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return binary
 
 
 def run_model(binary, folder, coefficients, triple, analysis, pin_levels=None):
@@ -141,6 +122,13 @@ def test_bench_triples_cover_both_loads_both_dacs_and_the_top_codes():
         assert {triple[2] for triple in chosen} >= {0, 31}
         assert len({triple[2] for triple in chosen}) >= 3
     assert {(0, 58, 31), (0, 60, 31), (0, 62, 31), (0, 63, 31)} <= set(triples)
+
+
+def test_every_triple_is_the_whole_code_map_once():
+    every = model.every_triple()
+    assert len(every) == len(set(every)) == 4096
+    assert {triple[0] for triple in every} == {0, 1}
+    assert max(triple[1] for triple in every) == 63 and max(triple[2] for triple in every) == 31
 
 
 def test_levels_follow_the_bits():

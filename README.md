@@ -91,7 +91,8 @@ the margin from 64.3 deg to that figure, at the cost of about 8 % of the top cut
 
 The model's agreement with the transistors (model_fc, at most 5 % over the sweep) is 1.89 %
 at tt, 1.72 % at ss_cold, 2.06 % at ss_hot and 3.07 % at ff_hot (`make model-record`,
-`runs/model/bench_CORNER.txt`). Behavioural model below says how the figure is made.
+`runs/model/bench_CORNER.txt`). Behavioural model and Tuning below say how that figure and
+the project's rows on the model and the tuning routine are made.
 
 ### Crossings
 
@@ -191,9 +192,15 @@ then simulates the compiled model and the whole filter on transistors, with the 
 extracted, at 35 code triples: both loads, coarse codes from 0 to 63 at fine 31 and 0, fine
 codes across coarse 21, 42 and 63, and the top 5 pF codes 58, 60, 62 and 63. Each cutoff
 comes from an `.ac` run in the bench fixture. The bench prints the worst error over the
-triples as fc_err_pct and exits non-zero if a simulation or a fit fails. `make model-record`
-runs it at the four locked corners and records each corner's card and per-triple table in
-`runs/model/` (about 3 min, four corners side by side).
+triples as fc_err_pct and exits non-zero if a simulation or a fit fails. It also runs the
+compiled model over all 4096 triples and the transistors at the triples that the tuning
+routine picks (see Tuning). The short bench model_budget (`benches/model.py --budget`) makes
+only the block runs that set the cutoff, with no differential sweep, noise run or transistor
+sweep, and prints the model's fine range at coarse 21 and its reach, so that a fault in a
+block that moves the model shows in its own figures. `make model-record` runs both benches
+at the four locked corners and records each corner's card, code map and bench lines in
+`runs/model/` (about 5 min, eight runs side by side; the model bench takes about 270 s a
+corner, model_budget 70 to 85 s).
 
 | Figure (runs/model/bench_CORNER.txt) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -201,6 +208,9 @@ runs it at the four locked corners and records each corner's card and per-triple
 | Worst at 50 pF | 0.61 % | 0.31 % | 0.27 % | 0.67 % |
 | Worst at the top 5 pF codes (coarse 58 to 63) | −1.03 % | −0.64 % | +0.84 % | −2.16 % |
 | Triple of the worst error | 5 pF, 0, 31 | 5 pF, 0, 31 | 5 pF, 0, 31 | 5 pF, 0, 31 |
+| Fine range at coarse 21, smaller load (model_fine_range, at least 1.6) | 2.72 | 3.81 | 2.60 | 1.94 |
+| Lowest cutoff, 50 pF (model_fc_min_50p, at most 1 Hz) | 0.121 Hz | 0.094 Hz | 0.345 Hz | 0.222 Hz |
+| Highest cutoff, 5 pF (model_fc_max_5p, at least 10 kHz) | 18.7 kHz | 14.6 kHz | 14.8 kHz | 24.2 kHz |
 
 The largest errors sit at the lowest 5 pF codes, where the kept current is a few
 picoamperes, and the model's cutoff is the higher one there at every corner. The cause has
@@ -223,6 +233,52 @@ ileak, and its noise is fitted at the 50 Hz setting. If you simulate the transis
 in your own deck rather than the model, note that the coarse string's res_xhigh_po can
 overflow on ngspice's first Newton step ("out of range for ^"), and `.option noopiter`
 avoids it.
+
+## Tuning
+
+`artle/tune.py` finds the code triple for a target cutoff from the model at one corner. You
+run it with the target in hertz and a locked corner:
+
+    make tune TARGET=37 CORNER=tt
+
+It loads the corner's card from `runs/model/`, runs the compiled model in the bench fixture
+(10 kohm source, 2 pF ADC load), and chooses in three steps:
+
+1. the load, 50 pF below 500 Hz and 5 pF from 500 Hz up;
+2. the lowest coarse code whose fine range (fine 0 to 31 at that code) holds the target;
+3. the fine code nearest the target in log frequency, a tie going to the higher code.
+
+For 37 Hz at tt it prints `select 1 (50 pF), coarse 27, fine 29, model cutoff 36.683 Hz
+(-0.86 %)`. A target outside the corner's range is refused with the range (0.1205 Hz to
+18711 Hz at tt), and so is a target or corner that cannot be read. The 500 Hz crossover
+keeps the 50 pF bank, with its lower noise, up to where its highest cutoff (1.44 kHz at
+ss_hot, its lowest corner) still leaves a margin of 2.9 times, keeps the 5 pF bank's lowest
+cutoff (2.6 Hz at ss_hot) far below it, and puts the 1 kHz setting on 5 pF, as the
+specification's offset row states it. Two rows of `signoff run` judge the routine at each
+corner (`runs/model/bench_CORNER.txt`):
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| Largest step between adjacent cutoffs that the routine can give, 1 Hz to 10 kHz (tuning_step) | at most 5 % | 2.56 % | 1.98 % | 2.56 % | 1.95 % |
+| The same over the whole reach (step_reach_pct, not judged) | | 3.65 % | 5.17 % | 3.74 % | 2.66 % |
+| Worst error of the transistors, extracted core, at the routine's triples for 1, 3, 10, 30, 50, 100, 300 Hz, 1, 3 and 10 kHz (tuning_error) | at most 5 % | 1.78 % | 2.09 % | 2.16 % | 1.63 % |
+
+The step is taken over the model's full code map, with the 50 pF cutoffs below the
+crossover and the 5 pF cutoffs from it up, from the cutoff at or below 1 Hz to the one at or
+above 10 kHz. At the bottom of the reach at ss_cold only coarse 0 and 1 overlap, and the fine
+steps of coarse 0 grow to 5.2 % at 0.1 Hz. The routine works within one coarse code, so its
+own rounding is at most half of that code's fine step, not half of the step in the table
+(the largest fine step on the model's code map at tt is 4.1 %). The worst
+target at every corner is 1 kHz, at 5 pF, coarse 35, where the transistors run 0.4 to 0.8 %
+above the model. `make tune-record` runs the routine at the four corners for 13 targets and
+two refused ones (`runs/tune/targets.txt`).
+
+At tt the routine gives the coarse codes of the committed settings, and a fine code one
+higher at each (1 Hz: 6 and 31; 50 Hz: 29 and 29; 1 kHz: 35 and 31). The committed settings
+come from the code map of the schematic core, and the model follows the extracted core. At
+50 Hz and 1 kHz the extracted core's cutoffs are 1.0 to 1.5 % lower at those codes, which
+moves the nearest fine code. At 1 Hz the schematic core put fine 30 and 31 at almost the same
+distance from the target (0.985 and 1.015 Hz), and the model puts fine 30 at 0.982 Hz.
 
 ## Layout of the OTA core
 
@@ -339,7 +395,9 @@ Other targets record longer runs under `runs/`:
 | `make noise-replica` | the noise bench with the coarse string as plain resistors, tt | `runs/noise_replica/` |
 | `make dc-sweep` | vin from 0.2 to 0.6 V at the 1 Hz setting and code 0, with vout − vin, the sink diode and the input tail | `runs/r2/` |
 | `make model` | the compiled model | `build/model/artle.osdi` |
-| `make model-record` | the model bench at the four locked corners, with each corner's card | `runs/model/` |
+| `make model-record` | the model bench and model_budget at the four locked corners, with each corner's card and full code map from the model | `runs/model/` |
+| `make tune TARGET=HZ CORNER=tt` | the code triple for a target cutoff from a corner's recorded card | printed |
+| `make tune-record` | the tuning routine at the four corners for 13 targets and two out of range | `runs/tune/` |
 | `make dacs` | the two DAC netlists | `spice/` |
 | `make gds` | the OTA core's layout | `build/gds/` |
 | `make layout-picture` | the layout and its picture | `doc/artle_ota_layout.png` |
@@ -361,8 +419,9 @@ Other targets record longer runs under `runs/`:
 figure to the specification's limits. Its last line is the verdict, and only SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`, which CI
 prints at the end. Planted faults are patches under `tests/faults/` that `signoff run`
-applies to a copy, and each must fail its check. In `signoff/artle.toml`, two circuit faults
-each fail a row: swapped coarse DAC outputs (fc_min_50p) and a degeneration cut to D = 1.4
-(function_rectified). In `signoff/artle_ota.toml`, a layout fault (a finger of the input
+applies to a copy, and each must fail its check. In `signoff/artle.toml`, three circuit faults
+each fail a row: swapped coarse DAC outputs (fc_min_50p), a degeneration cut to D = 1.4
+(function_rectified), and a fine string fed by one current unit instead of two, rebuilt by
+`make dacs`, which moves the model's own fine range (model_fine_range). In `signoff/artle_ota.toml`, a layout fault (a finger of the input
 pair wired to the other side, rebuilt by `make gds`) fails LVS. The specification's
 planted logic fault does not apply to ARTLE, because ARTLE has no logic.
