@@ -199,8 +199,8 @@ only the block runs that set the cutoff, with no differential sweep, noise run o
 sweep, and prints the model's fine range at coarse 21 and its reach, so that a fault in a
 block that moves the model shows in its own figures. `make model-record` runs both benches
 at the four locked corners and records each corner's card, code map and bench lines in
-`runs/model/` (about 5 min, eight runs side by side; the model bench takes about 270 s a
-corner, model_budget 70 to 85 s).
+`runs/model/` (about 5.5 min, eight runs side by side, in which the model bench took 270 to
+330 s a corner and model_budget 80 to 90 s).
 
 | Figure (runs/model/bench_CORNER.txt) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
