@@ -1,6 +1,7 @@
 """ARTLE tuning routine."""
 
 import argparse
+import itertools
 import math
 import pathlib
 import re
@@ -91,12 +92,22 @@ def from_table(table):
 def from_model(card, name, header, folder, vdd):
     """Cutoffs simulated with the compiled model on demand, in the benches' fixture."""
     folder = pathlib.Path(folder)
-    runs = []
+    runs = itertools.count(1)
 
     def find(triples):
-        runs.append(None)
-        return model.model_cutoffs(card, name, header, folder / f"run{len(runs)}", triples, vdd)
+        return model.model_cutoffs(card, name, header, folder / f"run{next(runs)}", triples, vdd)
     return Cutoffs(find)
+
+
+def corner_cutoffs(corner, card_path, folder):
+    """Cutoffs of a card at one locked corner, with that corner's models in folder/header.spice."""
+    setting = parse_corner(corner)
+    card, name = read_card(card_path)
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(spice.header(corner))
+    return setting, from_model(card, name, header, folder, setting["vdd"])
 
 
 def reach(cutoffs):
@@ -159,16 +170,10 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         target = parse_target(arguments.target)
-        corner = parse_corner(arguments.corner)
         card_path = pathlib.Path(arguments.card or CARDS / f"artle_{arguments.corner}.lib")
-        card, name = read_card(card_path)
-        folder = BUILD / arguments.corner
-        folder.mkdir(parents=True, exist_ok=True)
-        header = folder / "header.spice"
-        header.write_text(spice.header(arguments.corner))
+        corner, cutoffs = corner_cutoffs(arguments.corner, card_path, BUILD / arguments.corner)
         print(f"[tune] {card_path.name} at {arguments.corner} ({corner['temp']} C, {corner['vdd']} V), "
               f"50 pF below {CROSSOVER_HZ:g} Hz and 5 pF from there up", flush=True)
-        cutoffs = from_model(card, name, header, folder, corner["vdd"])
         low, high = reach(cutoffs)
         print(f"[tune] model range {low:.4g} Hz to {high:.5g} Hz", flush=True)
         (select, coarse, fine), fc = tune(target, cutoffs)

@@ -15,13 +15,7 @@ OUTPUT = spice.ROOT / "runs" / "tune" / "targets.txt"
 
 
 def corner_lines(corner):
-    setting = spice.corners()[corner]
-    card, name = tune.read_card(tune.CARDS / f"artle_{corner}.lib")
-    folder = tune.BUILD / "record" / corner
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(spice.header(corner))
-    cutoffs = tune.from_model(card, name, header, folder, setting["vdd"])
+    _, cutoffs = tune.corner_cutoffs(corner, tune.CARDS / f"artle_{corner}.lib", tune.BUILD / "record" / corner)
     low, high = tune.reach(cutoffs)
     lines = [f"{corner}: model range {low:.4g} Hz to {high:.5g} Hz, card runs/model/artle_{corner}.lib"]
     for target in TARGETS_HZ:
