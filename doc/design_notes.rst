@@ -263,4 +263,5 @@ tuning routine can give is 5.17 %, above the 5 % that the tuning_step row holds.
 0 C the copy curve is steeper, so the fine range at coarse 0 is 4.1 times and its first
 steps exceed 5 %. The row is judged from the cutoff at or below 1 Hz to the one at or above
 10 kHz, the specification's range, where the largest step is 1.98 % at ss_cold. The bench
-prints the whole-reach figure as step_reach_pct, and it is not judged.
+prints the whole-reach figure as step_reach_pct, and it is not judged (``make model-record``,
+``runs/model/bench_ss_cold.txt`` and ``runs/model/codemap_ss_cold.csv``).

@@ -250,12 +250,13 @@ It loads the corner's card from `runs/model/`, runs the compiled model in the be
 
 For 37 Hz at tt it prints `select 1 (50 pF), coarse 27, fine 29, model cutoff 36.683 Hz
 (-0.86 %)`. A target outside the corner's range is refused with the range (0.1205 Hz to
-18711 Hz at tt), and so is a target or corner that cannot be read. The 500 Hz crossover
-keeps the 50 pF bank, with its lower noise, up to where its highest cutoff (1.44 kHz at
-ss_hot, its lowest corner) still leaves a margin of 2.9 times, keeps the 5 pF bank's lowest
-cutoff (2.6 Hz at ss_hot) far below it, and puts the 1 kHz setting on 5 pF, as the
-specification's offset row states it. Two rows of `signoff run` judge the routine at each
-corner (`runs/model/bench_CORNER.txt`):
+18711 Hz at tt), and so is a target or corner that cannot be read (`make tune-record`,
+`runs/tune/targets.txt`). The 500 Hz crossover (figures from the model's code maps,
+`runs/model/codemap_CORNER.csv`) keeps the 50 pF bank, with its lower noise, up to where its
+highest cutoff (1.44 kHz at ss_hot, its lowest corner) still leaves a margin of 2.9 times,
+keeps the 5 pF bank's lowest cutoff (2.6 Hz at ss_hot) far below it, and puts the 1 kHz
+setting on 5 pF, as the specification's offset row states it. Two rows of `signoff run`
+judge the routine at each corner (`runs/model/bench_CORNER.txt`):
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -278,7 +279,8 @@ higher at each (1 Hz: 6 and 31; 50 Hz: 29 and 29; 1 kHz: 35 and 31). The committ
 come from the code map of the schematic core, and the model follows the extracted core. At
 50 Hz and 1 kHz the extracted core's cutoffs are 1.0 to 1.5 % lower at those codes, which
 moves the nearest fine code. At 1 Hz the schematic core put fine 30 and 31 at almost the same
-distance from the target (0.985 and 1.015 Hz), and the model puts fine 30 at 0.982 Hz.
+distance from the target (0.985 and 1.015 Hz), and the model puts fine 30 at 0.982 Hz
+(`runs/codemap/codemap_tt.csv` against `runs/model/codemap_tt.csv`).
 
 ## Layout of the OTA core
 
