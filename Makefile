@@ -11,7 +11,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 export OPENBLAS_NUM_THREADS = 1
 
-.PHONY: all test build pytest signoff gmid dacs gds model model-record tune tune-record layout-picture layout-record codemap settings fine-range corners crossings dc-sweep thd-reference noise-replica degeneration-models clean
+.PHONY: all test build pytest signoff gmid dacs gds model model-record tune tune-record spectra system figures-record figures datasheet layout-picture layout-record codemap settings fine-range corners crossings dc-sweep thd-reference noise-replica degeneration-models clean
 
 # Typical benches and their results table
 all: gds
@@ -58,6 +58,26 @@ tune: model
 # Tuning routine at every corner for a list of targets, recorded in runs/tune
 tune-record: model
 	$(PYTHON) tools/tune_record.py
+
+# THD and the rectified lock-in case through the model at every corner, recorded in runs/spectra
+spectra: model
+	$(PYTHON) tools/spectra.py --workers $(WORKERS)
+
+# Supply rejection, step settling and DC error on the transistors at every corner, recorded in runs/system
+system: gds model
+	$(PYTHON) tools/system.py --workers $(WORKERS)
+
+# Runs behind the datasheet figures, recorded in runs/figures
+figures-record: gds model
+	$(PYTHON) tools/figures.py record --workers 2
+
+# Datasheet figures in doc/ from the committed records
+figures:
+	$(PYTHON) tools/figures.py plot
+
+# Datasheet tables from the records
+datasheet:
+	$(PYTHON) tools/datasheet.py
 
 # OTA core layout, and its picture in doc/
 gds:

@@ -34,6 +34,11 @@ GRID_FINE = (0, 8, 16, 24)
 OUTPUT_POINTS = ("c00_f31", "c24_f31", "c48_f31", "c63_f31", "c63_f00", "c24_f00")
 SWEEP_POINT = (28, 31)
 
+# Output and common-mode levels: the sink's knee at three kept currents, the transconductance at the sweep point
+KNEE_POINTS = ("c00_f00", "c28_f31", "c63_f31")
+OUTPUT_SWEEP_V = (0.0, 0.5, 0.025)
+COMMON_MODE_V = (0.2, 0.3, 0.4, 0.5, 0.6, 0.7)
+
 
 class BlockError(RuntimeError):
     """A block run that failed or gave no usable result."""
@@ -272,6 +277,40 @@ def ota_sweep(header, netlist, folder, point, casp):
     return table[:, 0] - INPUT_CM_V, table[:, 1]
 
 
+def ota_levels(header, netlist, folder, named_points, sweep_point, casp):
+    """Output current against the output level at zero input, and the transconductance against the common mode.
+
+    named_points maps a name to (vkeep, vdump, vt2) for the output sweeps. The inputs stay at
+    0.4 V while out is swept, so what changes is the sink side's headroom. For the common mode,
+    inp, inn and out move together, as the loop moves them below the cutoff.
+    """
+    start, stop, step = OUTPUT_SWEEP_V
+    count = int(round((stop - start) / step)) + 1
+    steps = []
+    for name, point in named_points.items():
+        steps += set_point(point, casp) + [f"dc Vout {start:g} {stop:g} {step:g}", f"wrdata level_{name}.txt i(Vout)",
+                                           "destroy all"]
+    steps += set_point(sweep_point, casp)
+    for index, level in enumerate(COMMON_MODE_V):
+        steps += [f"alter Vinp dc={level:g}", f"alter Vinn dc={level:g}", f"alter Vout dc={level:g}",
+                  "ac lin 1 0.01 0.01", f"wrdata common_{index}.txt i(Vout)", "destroy all"]
+    spice.run("\n".join(ota_lines(header, netlist, "ARTLE OTA output and common-mode levels")) + control(steps),
+              folder, "ota_levels")
+    sweeps = {}
+    for name in named_points:
+        table = measure.read_table(pathlib.Path(folder) / f"level_{name}.txt", 2, min_rows=count)
+        if len(table) != count:
+            raise BlockError(f"output sweep {name} gave {len(table)} points, expected {count}")
+        sweeps[name] = (table[:, 0], table[:, 1])
+    common = []
+    for index in range(len(COMMON_MODE_V)):
+        table = measure.read_table(pathlib.Path(folder) / f"common_{index}.txt", 3, min_rows=1)
+        if len(table) != 1:
+            raise BlockError(f"common-mode run {index} gave {len(table)} rows, expected 1")
+        common.append(table[0, 1])
+    return {"output": sweeps, "common_v": np.array(COMMON_MODE_V), "common_y": np.array(common)}
+
+
 def filter_noise(header, netlist, folder, setting):
     """Input-referred noise density of the whole filter at one setting, wired as the noise bench."""
     coarse, fine, select = setting
@@ -334,6 +373,10 @@ def collect(header, netlist, folder, setting_50hz, vdd):
     sweep_name = f"c{SWEEP_POINT[0]:02d}_f{SWEEP_POINT[1]:02d}"
     print(f"[blocks] OTA alone, differential sweep at {sweep_name}", flush=True)
     data["sweep"] = ota_sweep(header, netlist, folder, data["points"][sweep_name][0], data["coarse"]["casp_v"])
+    print(f"[blocks] OTA alone, output sweeps at {', '.join(KNEE_POINTS)} and common-mode levels at {sweep_name}",
+          flush=True)
+    data["levels"] = ota_levels(header, netlist, folder, {name: data["points"][name][0] for name in KNEE_POINTS},
+                                data["points"][sweep_name][0], data["coarse"]["casp_v"])
     print(f"[blocks] whole filter, noise at coarse {setting_50hz[0]}, fine {setting_50hz[1]}", flush=True)
     data["noise"] = filter_noise(header, netlist, folder, setting_50hz)
     return data

@@ -25,6 +25,9 @@ REFERENCE_LOAD_F = 7e-12
 CAPACITANCE_AT_HZ = 10.0
 OUTPUT_CAPACITANCE_AT_HZ = 100.0
 NOISE_BAND_HZ = (1e-2, 1e3)
+KNEE_BASELINE_V = 0.3
+KNEE_BAND = (0.02, 0.9)
+KNEE_POINTS_MIN = 3
 
 
 class FitError(RuntimeError):
@@ -297,6 +300,67 @@ def fit_sweep(data, points, offset):
              "sweep_transconductance_ratio": float(scale / transconductance)})
 
 
+def knee(level, current, full_scale):
+    """Knee and width of the sink's deficit 1 / (1 + exp((level - knee) / width)) from an output sweep.
+
+    The deficit is the current that the sink fails to take, over half the pair's full-scale
+    current, after the straight line of the output conductance (fitted from KNEE_BASELINE_V up)
+    is taken off.
+    """
+    level, current = np.asarray(level, dtype=float), np.asarray(current, dtype=float)
+    if level.shape != current.shape or level.size < 2 or not np.all(np.isfinite(current)):
+        raise FitError("output sweep is empty, uneven or not finite")
+    if not full_scale > 0:
+        raise FitError(f"full-scale current {full_scale:g} A is not positive")
+    upper = level >= KNEE_BASELINE_V
+    if upper.sum() < 2:
+        raise FitError(f"output sweep holds fewer than 2 points from {KNEE_BASELINE_V:g} V up")
+    slope, start = np.polyfit(level[upper], current[upper], 1)
+    deficit = 2.0 * (current - start - slope * level) / full_scale
+    band = (deficit > KNEE_BAND[0]) & (deficit < KNEE_BAND[1])
+    if band.sum() < KNEE_POINTS_MIN:
+        raise FitError(f"output sweep holds {band.sum()} points with a sink deficit between {KNEE_BAND[0]:g} and "
+                       f"{KNEE_BAND[1]:g}, at least {KNEE_POINTS_MIN} are needed")
+    inverse, offset = np.polyfit(level[band], np.log(1.0 / deficit[band] - 1.0), 1)
+    if inverse <= 0:
+        raise FitError("the sink deficit does not fall as the output rises")
+    width = 1.0 / inverse
+    fitted = 1.0 / (1.0 + np.exp(inverse * level[band] + offset))
+    return float(-offset * width), float(width), float(np.abs(fitted - deficit[band]).max())
+
+
+def fit_levels(data, coefficients, points, ut):
+    """Sink knee against the kept current, and ln G against the common mode."""
+    levels = data["levels"]
+    kept, knees, widths, residuals = [], [], [], []
+    for name, (level, current) in levels["output"].items():
+        vgc, below, measured = points[name]
+        full_scale = measured * (coefficients["pair_v"] + coefficients["degeneration_v"])
+        place, width, residual = knee(level, current, full_scale)
+        kept.append(float(kept_and_ratio(coefficients, np.array(vgc), np.array(below), ut)[0]))
+        knees.append(place)
+        widths.append(width)
+        residuals.append(residual)
+    if len(set(kept)) < 2:
+        raise FitError(f"the sink knee needs output sweeps at two kept currents or more, got {len(set(kept))}")
+    knee_top, knee_bottom = np.polyfit(kept, knees, 1)
+
+    # Common mode as a quadratic in ln G about the output's reference level
+    offset = levels["common_v"] - blocks.OUTPUT_V
+    values = np.asarray(levels["common_y"], dtype=float)
+    if np.any(values <= 0):
+        raise FitError("a common-mode transconductance is not positive")
+    reference = np.flatnonzero(np.isclose(offset, 0.0))
+    if reference.size != 1:
+        raise FitError(f"the common-mode levels must hold {blocks.OUTPUT_V:g} V once")
+    log_ratio = np.log(values / values[reference[0]])
+    (slope, curve), *_ = np.linalg.lstsq(np.vstack([offset, offset ** 2]).T, log_ratio, rcond=None)
+    return ({"sink_knee": float(knee_bottom), "sink_knee_top": float(knee_top), "sink_width": float(np.mean(widths)),
+             "common_slope": float(slope), "common_curve": float(curve)},
+            {"knee_residual": max(residuals), "knee_width_spread_v": float(np.ptp(widths)),
+             "common_residual": float(np.abs(slope * offset + curve * offset ** 2 - log_ratio).max())})
+
+
 def fit_noise(data):
     freq, density = data["noise"]
     band = (freq >= NOISE_BAND_HZ[0]) & (freq <= NOISE_BAND_HZ[1])
@@ -352,6 +416,9 @@ def fit(data, corner_celsius, vdd):
     coefficients, report, points = fit_cutoff(data, corner_celsius)
     coefficients.update(fit_offset(data, points))
     part, residual = fit_sweep(data, points, coefficients)
+    coefficients.update(part)
+    report.update(residual)
+    part, residual = fit_levels(data, coefficients, points, ut)
     coefficients.update(part)
     report.update(residual)
     part, residual = fit_noise(data)

@@ -279,6 +279,58 @@ def worst(values, sense):
     return name, checked[name]
 
 
+def settling_time(time, signal, start, tolerance, hold=1.0):
+    """Return the time from `start` until `signal` stays within `tolerance` of its step.
+
+    The final value is the last sample and the initial value is the signal at
+    `start`, so a step of either sign is measured, and the band is `tolerance`
+    times the step on either side of the final value. The crossing into the band
+    for the last time is interpolated linearly. Because the last sample stands
+    for the final value, the record must stay inside the band for at least
+    `hold` times the settling time after that crossing, or the settling is
+    refused as undecided.
+    """
+    time, signal = _pair("time", time, "signal", signal)
+    start, tolerance, hold = float(start), float(tolerance), float(hold)
+    if time.size < 3:
+        raise MeasurementError(f"record has {time.size} samples, at least 3 are needed")
+    steps = np.diff(time)
+    if np.any(steps <= 0):
+        index = int(np.flatnonzero(steps <= 0)[0]) + 1
+        raise MeasurementError(f"time is not strictly increasing at index {index}")
+    if not math.isfinite(start) or not time[0] <= start < time[-1]:
+        raise MeasurementError(f"start {start:g} s lies outside the record ({time[0]:g} to {time[-1]:g} s)")
+    if not math.isfinite(tolerance) or not 0 < tolerance < 1:
+        raise MeasurementError(f"tolerance must lie between 0 and 1, got {tolerance:g}")
+    if not math.isfinite(hold) or hold <= 0:
+        raise MeasurementError(f"hold must be positive, got {hold:g}")
+
+    # Step from the value at start to the last sample
+    initial = float(np.interp(start, time, signal))
+    final = float(signal[-1])
+    step = final - initial
+    if step == 0:
+        raise MeasurementError(f"the signal does not step (it is {final:g} at start and at the end)")
+    band = tolerance * abs(step)
+
+    # Find the last sample outside the band, counting the start itself
+    after = time > start
+    moments = np.concatenate(([start], time[after]))
+    deviation = np.concatenate(([initial], signal[after])) - final
+    last = int(np.flatnonzero(np.abs(deviation) > band)[-1])
+
+    # Interpolate the crossing onto the band edge
+    edge = math.copysign(band, deviation[last])
+    fraction = (deviation[last] - edge) / (deviation[last] - deviation[last + 1])
+    settled = moments[last] + fraction * (moments[last + 1] - moments[last])
+    settle = float(settled - start)
+    if time[-1] - settled < hold * settle:
+        raise MeasurementError(f"the signal enters its {100 * tolerance:g} % band {settle:.4g} s after start "
+                               f"and the record ends {time[-1] - settled:.4g} s later, less than {hold:g} "
+                               f"times that, so it is not shown to settle")
+    return settle
+
+
 def _main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m artle.measure",
                                      description="Measure ngspice wrdata output.")

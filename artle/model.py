@@ -51,8 +51,10 @@ def levels(triple, vdd):
     return [vdd * bit for bit in bits]
 
 
-def code_sources():
-    return [f"V{pin} {pin} 0 0" for pin in CODE_PINS]
+def code_sources(triple=None, vdd=0.0):
+    """Code pin sources, at zero for alter, or at one triple's levels."""
+    values = levels(triple, vdd) if triple else [0.0] * len(CODE_PINS)
+    return [f"V{pin} {pin} 0 {value:g}" for pin, value in zip(CODE_PINS, values)]
 
 
 def sweep_steps(triples, vdd, prefix):
@@ -95,16 +97,20 @@ def transistor_cutoffs(header, netlist, folder, triples, vdd):
     return cutoffs(folder, "transistors", triples)
 
 
-def model_lines(card, name, header):
-    """Deck lines that load the compiled model and place it in the bench fixture."""
+def model_lines(card, name, header, source=f"Vsource source 0 dc {blocks.INPUT_CM_V} ac 1", triple=None, vdd=0.0):
+    """Deck lines that load the compiled model and place it in the bench fixture.
+
+    source is the line that drives the fixture's source node. The code pins sit at zero for
+    alter, or at the levels of triple on a supply of vdd.
+    """
     pins = " ".join(CODE_PINS)
     lines = [".control", f"pre_osdi {MODEL_BINARY}", ".endc", card,
              f".include {pathlib.Path(header).resolve()}",
              f".include {blocks.FIXTURE}",
               "Vsupply vdd 0 {vdd}",
-              f"Vsource source 0 dc {blocks.INPUT_CM_V} ac 1",
+              source,
               "Xfixture vdd 0 source vin vout ibias artle_fixture",
-              *code_sources(),
+              *code_sources(triple, vdd),
               f"Nfilter vdd 0 vin vout ibias {pins} {name}",
               ""]
     return lines

@@ -27,6 +27,7 @@ set gainvalue = "$&passband"
 * so only the coarse string's contact heads count here (32 nVrms). The string as plain resistors
 * gives 156 nVrms and moves vn_uvrms by 0.0004 uVrms at tt (runs/noise_replica/summary.txt).
 noise v(vout) Vsource dec 20 10m 10k
+wrdata noise_density.txt noise1.onoise_spectrum
 setplot noise2
 let vn = 1e6*onoise_total/$gainvalue
 echo "vn_uvrms = $&vn"

@@ -18,6 +18,13 @@ THD_PERIOD_TOLERANCE = 1e-3
 POWER_RUNS = 4
 BOLTZMANN_OVER_CHARGE = 8.617333e-5
 HEADROOM_SETTINGS = ["lowest", "1hz", "50hz", "1khz", "highest"]
+SETTINGS = ["1hz", "50hz", "1khz"]
+PSRR_FREQUENCIES = {"50hz": 50.0, "1khz": 1000.0}
+PSRR_DC_HZ = 0.01
+PSRR_FLAT_DB = 0.1
+STEP_TOLERANCES = {"1pct": 0.01, "0p1pct": 0.001}
+STEP_INPUT_V = 0.1
+STEP_GAIN_TOLERANCE = 0.1
 OTA = "xfilter.xcore.xota."
 # Branch, upper node, lower node and the least voltage it needs in thermal voltages. The NMOS
 # output stacks (xol, xor) are left out, because the fine code pushes them into triode on purpose.
@@ -264,8 +271,66 @@ def stability():
     say("fc_max_hz", cutoff("stability_ac.txt"))
 
 
+def psrr():
+    # Measure every setting before printing, so that a failed one leaves no figures
+    figures = {}
+    for setting in SETTINGS:
+        name = f"psrr_{setting}.txt"
+        freq, magnitude = response(name)
+
+        # Read DC at the first point, which must lie on a flat stretch
+        if freq[0] > PSRR_DC_HZ:
+            raise measure.MeasurementError(f"{name}: sweep starts at {freq[0]:g} Hz, above {PSRR_DC_HZ:g} Hz")
+        dc = -measure.gain_db(freq, magnitude, freq[0])
+        decade = -measure.gain_db(freq, magnitude, 10 * freq[0])
+        if abs(dc - decade) > PSRR_FLAT_DB:
+            raise measure.MeasurementError(f"{name}: rejection moves by {dc - decade:.3f} dB over the first "
+                                           f"decade, so {freq[0]:g} Hz is not at DC")
+        figures[f"psrr_{setting}_dc_db"] = dc
+        for label, frequency in PSRR_FREQUENCIES.items():
+            figures[f"psrr_{setting}_{label}_db"] = -measure.gain_db(freq, magnitude, frequency)
+    for name, value in figures.items():
+        say(name, value)
+
+
+def step():
+    # Measure every setting before printing, so that a failed one leaves no figures
+    figures = {}
+    for setting in SETTINGS:
+        name = f"step_{setting}.txt"
+        table = measure.read_table(folder() / name, 4, min_rows=64)
+        time, vin, vout = table[:, 0], table[:, 1], table[:, 3]
+        edge = number(f"step_{setting}_edge.txt")
+        if not time[0] < edge < time[-1]:
+            raise measure.MeasurementError(f"{name}: edge at {edge:g} s lies outside the record")
+
+        # Check the input step and the output's share of it
+        rise = vin[-1] - vin[0]
+        if abs(rise - STEP_INPUT_V) > 0.01 * STEP_INPUT_V:
+            raise measure.MeasurementError(f"{name}: vin steps by {1000 * rise:.2f} mV, "
+                                           f"expected {1000 * STEP_INPUT_V:g} mV")
+        output = vout[-1] - vout[0]
+        if abs(output / rise - 1) > STEP_GAIN_TOLERANCE:
+            raise measure.MeasurementError(f"{name}: vout steps by {1000 * output:.2f} mV for "
+                                           f"{1000 * rise:.2f} mV in")
+
+        # Check that vout holds its .op value up to the edge
+        drift = float(np.max(np.abs(vout[time <= edge] - vout[0])))
+        if drift > min(STEP_TOLERANCES.values()) * abs(output):
+            raise measure.MeasurementError(f"{name}: vout drifts by {1e6 * drift:.1f} uV before the edge, "
+                                           f"so it did not start settled")
+
+        # Settling times and the error left at the end
+        for label, tolerance in STEP_TOLERANCES.items():
+            figures[f"settle_{setting}_{label}_ms"] = 1000 * measure.settling_time(time, vout, edge, tolerance)
+        figures[f"final_error_{setting}_mv"] = 1000 * (vout[-1] - vin[-1])
+    for name, value in figures.items():
+        say(name, value)
+
+
 BENCHES = {"headroom": headroom, "reach": reach, "gain": gain, "offset": offset, "noise": noise, "thd": thd,
-           "power": power, "function": function, "rectified": rectified, "stability": stability}
+           "power": power, "function": function, "rectified": rectified, "stability": stability,
+           "psrr": psrr, "step": step}
 
 
 def main(argv):

@@ -251,7 +251,7 @@ Findings
        1.21, 1.15 and 1.10, lower than the 1.4 estimated here, because ln a is close to
        quadratic in vt1 − vt2, so halving every tap's offset takes away more than half of
        ln a. The faults check of ``signoff run signoff/artle.toml`` reruns model_budget at
-       the four corners for this fault. In ``make model-record`` the bench took 80 to 90 s a
-       corner, most of it in the 68 operating points of the OTA alone, against 270 to 330 s
+       the four corners for this fault. In ``make model-record`` the bench took 64 to 96 s a
+       corner, most of it in the 68 operating points of the OTA alone, against 315 to 380 s
        for the model bench.
 

@@ -56,6 +56,13 @@ module artle(vdd, vss, vin, vout, ibias, coarse0, coarse1, coarse2, coarse3, coa
     parameter real ileak = 0.0;
     parameter real vref_out = 0.4;
 
+    // Common-mode terms of ln G, and the sink's knee against the kept current
+    parameter real common_slope = 0.0;
+    parameter real common_curve = 0.0;
+    parameter real sink_knee = -1.0;
+    parameter real sink_knee_top = 0.0;
+    parameter real sink_width = 0.025 from (0:inf);
+
     // Load bank and wiring on vout
     parameter real cbank5 = 5.0e-12 from (0:inf);
     parameter real cbank50 = 50.0e-12 from (0:inf);
@@ -72,7 +79,7 @@ module artle(vdd, vss, vin, vout, ibias, coarse0, coarse1, coarse2, coarse3, coa
 
     integer coarse, fine, select;
     real half, ut, vgc, vgc_top, below, s, s_top, log_a, log_a_top, log_g, log_top, g, ratio, kept;
-    real vd, current, gout, cload;
+    real vd, level, swing, sink_on, current, gout, cload;
 
     // String design offsets below vt1 (V), code 31 at vt1
     analog function real fine_offset;
@@ -168,8 +175,13 @@ module artle(vdd, vss, vin, vout, ibias, coarse0, coarse1, coarse2, coarse3, coa
         I(sink) <+ V(sink) - V(keep);
         I(sink) <+ ddt(V(sink)) / (`M_TWO_PI * pole_sink * kept);
 
-        // Output: half the signal sourced by the left path, half sunk through the sink mirror
-        current = g * (pair_v + degeneration_v) * 0.5 * (V(keep) + V(sink)) + ileak;
+        // Common mode and the sink's headroom: the sink takes its share of the kept current only above its knee
+        level = 0.5 * (V(vin, vss) + V(vout, vss)) - vref_out;
+        swing = exp(common_slope * level + common_curve * level * level);
+        sink_on = 1.0 / (1.0 + limexp((sink_knee + sink_knee_top * kept - V(vout, vss)) / sink_width));
+
+        // Output: the left path's half sourced, the right path's half sunk through the sink mirror
+        current = g * swing * (pair_v + degeneration_v) * 0.5 * ((1.0 + V(keep)) - (1.0 - V(sink)) * sink_on) + ileak;
         gout = gout_top * pow(kept, gout_power);
         cload = (select ? cbank50 : cbank5) + cout + cwire;
         I(vout, vss) <+ -current + gout * (V(vout, vss) - vref_out) + ddt(cload * V(vout, vss));

@@ -182,3 +182,79 @@ def test_model_card_holds_every_coefficient_once():
     lines = card.splitlines()
     assert lines[0] == ".model artle_tt artle"
     assert sorted(line.split("=")[0] for line in lines[1:]) == ["+ cbank5", "+ gm0", "+ vt1"]
+
+
+# Sink knee and common mode
+
+def output_sweep(knee, width, full_scale, slope=-5e-10, offset=1e-12):
+    level = np.arange(0.0, 0.5001, 0.025)
+    current = 0.5 * full_scale / (1 + np.exp((level - knee) / width)) + offset + slope * level
+    return level, current
+
+
+@pytest.mark.parametrize("knee, width", [(0.013, 0.0225), (0.041, 0.027)])
+def test_knee_recovers_a_logistic_deficit_above_its_line(knee, width):
+    found_knee, found_width, residual = fit.knee(*output_sweep(knee, width, 5e-9), 5e-9)
+    assert found_knee == pytest.approx(knee, abs=1e-4)
+    assert found_width == pytest.approx(width, rel=1e-3)
+    assert residual < 1e-3
+
+
+def test_knee_reads_a_deficit_twice_as_deep_for_half_the_full_scale():
+    level, current = output_sweep(0.013, 0.0225, 5e-9)
+    halved_knee, _, _ = fit.knee(level, current, 2.5e-9)
+    assert halved_knee > 0.013 + 0.01
+
+
+def test_knee_refuses_a_sweep_without_a_deficit():
+    level = np.arange(0.0, 0.5001, 0.025)
+    with pytest.raises(FitError, match="deficit"):
+        fit.knee(level, 1e-12 - 5e-10 * level, 5e-9)
+
+
+def test_knee_refuses_a_garbled_sweep():
+    level, current = output_sweep(0.013, 0.0225, 5e-9)
+    current[3] = np.nan
+    with pytest.raises(FitError, match="not finite"):
+        fit.knee(level, current, 5e-9)
+
+
+KNEE_POINTS = {"c28_f31": (np.array(0.046), np.array(0.0), 1.6e-8), "c63_f31": (np.array(-0.017), np.array(0.0), 5.6e-7)}
+
+
+def test_sink_knee_needs_two_kept_currents():
+    data = level_data(-0.039, -0.029)
+    del data["output"]["c63_f31"]
+    with pytest.raises(FitError, match="two kept currents"):
+        fit.fit_levels({"levels": data}, dict({"pair_v": 0.12, "degeneration_v": 0.17}, **plain_low_frequency()),
+                       KNEE_POINTS, UT)
+
+
+def level_data(slope, curve, levels=blocks.COMMON_MODE_V):
+    offset = np.array(levels) - blocks.OUTPUT_V
+    return {"output": {"c28_f31": output_sweep(0.013, 0.0225, 1.6e-8 * 0.29),
+                       "c63_f31": output_sweep(0.041, 0.0225, 5.6e-7 * 0.29)},
+            "common_v": np.array(levels), "common_y": 1.6e-8 * np.exp(slope * offset + curve * offset ** 2)}
+
+
+@pytest.mark.parametrize("slope, curve", [(-0.039, -0.029), (0.02, 0.01)])
+def test_common_mode_terms_come_back_from_their_quadratic(slope, curve):
+    coefficients = {"pair_v": 0.12, "degeneration_v": 0.17}
+    found, report = fit.fit_levels({"levels": level_data(slope, curve)}, dict(coefficients, **plain_low_frequency()),
+                                   KNEE_POINTS, UT)
+    assert found["common_slope"] == pytest.approx(slope, rel=1e-6)
+    assert found["common_curve"] == pytest.approx(curve, rel=1e-6)
+    assert found["sink_width"] == pytest.approx(0.0225, rel=1e-3)
+
+
+def test_common_mode_levels_must_hold_the_reference_level():
+    data = {"levels": level_data(-0.039, -0.029, levels=(0.2, 0.3, 0.5, 0.6))}
+    with pytest.raises(FitError, match="once"):
+        fit.fit_levels(data, dict({"pair_v": 0.12, "degeneration_v": 0.17}, **plain_low_frequency()), KNEE_POINTS, UT)
+
+
+def plain_low_frequency():
+    values = dict(zip(fit.LOW_FREQUENCY_NAMES, KNOWN))
+    values["gm0"] = math.exp(values.pop("log_gm0"))
+    values.update({"keep_top": 0.775, "keep_step": 2.87e-3, "dump_bottom": 0.425, "dump_step": 2.87e-3})
+    return values

@@ -411,6 +411,94 @@ def test_worst_rejects(values, sense, message):
         measure.worst(values, sense)
 
 
+# settling_time
+
+def step_record(tau, initial=0.35, final=0.45, start=0.05, spans=20, samples=20001):
+    time = np.linspace(0.0, start + spans * tau, samples)
+    signal = final - (final - initial) * np.exp(-np.clip(time - start, 0.0, None) / tau)
+    return time, signal
+
+
+@pytest.mark.parametrize("initial, final", [(0.35, 0.45), (0.45, 0.35)])
+@pytest.mark.parametrize("tolerance, spans", [(0.01, math.log(100)), (0.001, math.log(1000))])
+def test_settling_time_of_an_exponential(initial, final, tolerance, spans):
+    time, signal = step_record(0.2, initial, final)
+    value = measure.settling_time(time, signal, 0.05, tolerance)
+    print(f"{initial} to {final} V, {100 * tolerance:g} %: {value:.6g} s, expected {spans * 0.2:.6g} s")
+    assert value == pytest.approx(spans * 0.2, rel=1e-3)
+
+
+@pytest.mark.parametrize("sizes", [(0.05, 0.02), (0.02, 0.05)])
+def test_settling_time_takes_the_last_excursion(sizes):
+    # Two late excursions out of the 1 % band, the larger first or second; the later one sets it
+    time, signal = step_record(0.2, spans=35, samples=70001)
+    for at, size in zip((2.0, 3.0), sizes):
+        signal[(time >= at) & (time < at + 0.05)] += size * 0.1
+    value = measure.settling_time(time, signal, 0.05, 0.01)
+    inside = measure.settling_time(time, signal, 0.05, 0.1)
+    print(f"excursions {sizes}: 1 % after {value:.5g} s, 10 % after {inside:.5g} s")
+    assert value == pytest.approx(3.0, abs=2e-4)
+    assert inside == pytest.approx(math.log(10) * 0.2, rel=1e-3)
+
+
+def test_settling_time_follows_the_band_of_a_ringing_step():
+    time = np.linspace(0.0, 10.0, 100001)
+    signal = 1.0 - np.exp(-time) * np.cos(2 * math.pi * time)
+    value = measure.settling_time(time, signal, 0.0, 0.01)
+    envelope = math.log(100)
+    print(f"ringing step: 1 % after {value:.5g} s, envelope reaches it at {envelope:.5g} s")
+    assert envelope - 1.0 < value <= envelope
+
+
+@pytest.mark.parametrize("case, message", [
+    ("short", "not shown to settle"),
+    ("ramp", "not shown to settle"),
+    ("oscillating", "not shown to settle"),
+    ("flat", "does not step"),
+    ("nan", "NaN or inf at index 300"),
+    ("length", "points but"),
+    ("unsorted", "not strictly increasing"),
+    ("few", "at least 3"),
+    ("none", "one-dimensional"),
+    ("text", "not numeric"),
+    ("late start", "outside the record"),
+    ("tolerance", "tolerance must lie between 0 and 1"),
+])
+def test_settling_time_rejects(case, message):
+    time, signal = step_record(0.2)
+    start, tolerance = 0.05, 0.01
+    if case == "short":
+        time, signal = step_record(0.2, spans=3)
+    elif case == "ramp":
+        signal = 0.35 + 0.1 * time / time[-1]
+    elif case == "oscillating":
+        signal = 0.4 + 0.05 * np.sin(2 * math.pi * 3.0 * time)
+    elif case == "flat":
+        signal = np.full_like(time, 0.4)
+    elif case == "nan":
+        signal = signal.copy()
+        signal[300] = math.nan
+    elif case == "length":
+        signal = signal[:-1]
+    elif case == "unsorted":
+        time = time.copy()
+        time[[40, 41]] = time[[41, 40]]
+    elif case == "few":
+        time, signal = time[:2], signal[:2]
+    elif case == "none":
+        signal = None
+    elif case == "text":
+        signal = ["0.35", "garbled"] * 10
+        time = time[:20]
+    elif case == "late start":
+        start = time[-1] + 1.0
+    elif case == "tolerance":
+        tolerance = 1.5
+    with pytest.raises(MeasurementError, match=message) as error:
+        measure.settling_time(time, signal, start, tolerance)
+    print(f"{case}: {error.value}")
+
+
 # command line
 
 def test_cli_cutoff_and_thd(tmp_path):
@@ -626,3 +714,79 @@ def test_post_headroom_rejects(tmp_path, case, message):
     print("rejected:", result.stderr.strip().splitlines()[-1:])
     assert result.returncode != 0
     assert message in result.stderr
+
+
+# step and psrr bench post-processing
+
+STEP_TAUS = {"1hz": 0.16, "50hz": 3.2e-3, "1khz": 1.6e-4}
+
+
+def step_folder(path, drift=0.0):
+    for setting, tau in STEP_TAUS.items():
+        edge = 0.3 * tau
+        time = np.linspace(0.0, edge + 20 * tau, 4001)
+        vin = np.where(time > edge, 0.45, 0.35)
+        vout = 0.45 - 0.1 * np.exp(-np.clip(time - edge, 0.0, None) / tau) - 1e-4
+        vout[time < edge] += drift * time[time < edge] / edge
+        write_wrdata(path / f"step_{setting}.txt", np.column_stack([time, vin, time, vout]))
+        (path / f"step_{setting}_edge.txt").write_text(f"{edge:.15g}\n")
+    return path
+
+
+def test_post_step_prints_settling_and_final_error(tmp_path):
+    result = run_post(step_folder(tmp_path), "step")
+    print(result.stdout.strip().splitlines()[-3:])
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert len(figures) == 9
+    for setting, tau in STEP_TAUS.items():
+        assert float(figures[f"settle_{setting}_1pct_ms"]) == pytest.approx(1000 * math.log(100) * tau, rel=0.01)
+        assert float(figures[f"settle_{setting}_0p1pct_ms"]) == pytest.approx(1000 * math.log(1000) * tau, rel=0.01)
+        assert float(figures[f"final_error_{setting}_mv"]) == pytest.approx(-0.1, abs=1e-6)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("drift", "did not start settled"),
+    ("missing record", "step_50hz.txt: no such file"),
+    ("missing edge", "step_1khz_edge.txt: no such file"),
+    ("garbled", "non-numeric"),
+])
+def test_post_step_rejects(tmp_path, case, message):
+    folder = step_folder(tmp_path, drift=1e-3 if case == "drift" else 0.0)
+    if case == "missing record":
+        (folder / "step_50hz.txt").unlink()
+    elif case == "missing edge":
+        (folder / "step_1khz_edge.txt").unlink()
+    elif case == "garbled":
+        path = folder / "step_1hz.txt"
+        lines = path.read_text().splitlines()
+        lines[2000] = lines[2000].replace("e-", "x-", 1)
+        path.write_text("\n".join(lines) + "\n")
+    result = run_post(folder, "step")
+    print("rejected:", result.stderr.strip().splitlines()[-1:])
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+    assert message in result.stderr
+
+
+def test_post_psrr_reads_dc_50hz_and_1khz(tmp_path):
+    freq = log_grid(1e-3, 1e5, 20)
+    for setting in ("1hz", "50hz", "1khz"):
+        write_wrdata(tmp_path / f"psrr_{setting}.txt", np.column_stack([freq, 1e-3 / first_order(freq, 10.0)]))
+    result = run_post(tmp_path, "psrr")
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    print(figures)
+    assert float(figures["psrr_1hz_dc_db"]) == pytest.approx(60.0, abs=1e-3)
+    assert float(figures["psrr_50hz_50hz_db"]) == pytest.approx(60.0 - 10 * math.log10(26), abs=0.01)
+    assert float(figures["psrr_1khz_1khz_db"]) == pytest.approx(60.0 - 10 * math.log10(10001), abs=0.01)
+
+
+def test_post_psrr_refuses_a_sweep_that_is_not_flat_at_its_start(tmp_path):
+    freq = log_grid(1e-3, 1e5, 20)
+    for setting in ("1hz", "50hz", "1khz"):
+        write_wrdata(tmp_path / f"psrr_{setting}.txt", np.column_stack([freq, 1e-3 / first_order(freq, 2e-3)]))
+    result = run_post(tmp_path, "psrr")
+    print("rejected:", result.stderr.strip().splitlines()[-1:])
+    assert result.returncode != 0
+    assert "is not at DC" in result.stderr

@@ -100,6 +100,32 @@ def test_output_follows_input_with_its_offset(compiled, tmp_path):
     assert -float(values["i(vsupply)"]) == pytest.approx(2e-6 + 50e-9, rel=1e-3)
 
 
+@pytest.mark.parametrize("knee, follows", [(-1.0, True), (0.3, False)])
+def test_sink_knee_holds_the_output_up_at_a_low_input(compiled, tmp_path, knee, follows):
+    # Below its knee the sink takes less than its share, so the kept current pulls vout up
+    lifted = dict(PLAIN, sink_knee=knee, sink_width=0.01)
+    text = run_model(compiled, tmp_path, lifted, (1, 42, 31), ["alter Vsource dc=0.15", "op", "print v(vout) v(vin)"])
+    values = dict(re.findall(r"^(v\(vout\)|v\(vin\)) = (\S+)", text, re.MULTILINE))
+    lift = float(values["v(vout)"]) - float(values["v(vin)"])
+    print(f"sink knee {knee} V: vout - vin = {1e3 * lift:.3f} mV")
+    if follows:
+        assert abs(lift) < 1e-5
+    else:
+        assert 0.05 < lift < 0.2
+
+
+@pytest.mark.parametrize("slope", [0.5, -0.5])
+def test_common_slope_moves_the_cutoff_with_the_input_level(compiled, tmp_path, slope):
+    tilted = dict(PLAIN, common_slope=slope)
+    level = 0.6
+    run_model(compiled, tmp_path, tilted, (1, 42, 31),
+              [f"alter Vsource dc={level}", "ac dec 40 1e-3 1e7", "wrdata response.txt v(vout)"])
+    table = measure.read_table(tmp_path / "response.txt", 3, min_rows=10)
+    found = measure.cutoff_hz(table[:, 0], np.hypot(table[:, 1], table[:, 2]))
+    expected = expected_cutoff(PLAIN, (1, 42, 31)) * math.exp(slope * (level - 0.4))
+    assert found == pytest.approx(expected, rel=5e-3)
+
+
 def test_input_noise_comes_through_at_low_frequency(compiled, tmp_path):
     text = run_model(compiled, tmp_path, PLAIN, (1, 63, 31),
                      ["noise v(vout) Vsource dec 10 1 10", "setplot noise1", "print inoise_spectrum[0]"])

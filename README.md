@@ -17,6 +17,10 @@ The cutoff is fc = a · s · Gm / (2π · C), where Gm is the core transconducta
 incremental copy factor of the NMOS mirrors, s the kept share and C the bank (5 or 50 pF)
 plus the 2 pF sampling load of the next stage's ADC.
 
+The datasheet, `doc/datasheet.md`, gives the pins, operating conditions and electrical
+characteristics over the corners, the typical curves, the tuning procedure and what was not
+verified. Its tables are written from the same records as the tables below.
+
 ## Block diagram
 
 ```
@@ -140,11 +144,13 @@ The three settings are chosen on the tt code map (`runs/codemap/`) by
 simulates the OTA core's schematic, while the benches above run the same codes on the
 extracted core.
 
-| Setting | csel | Coarse | Fine | Cutoff at tt |
-|---|---|---|---|---|
-| 1 Hz | 1 (50 pF) | 6 | 30 | 0.985 Hz |
-| 50 Hz | 1 (50 pF) | 29 | 28 | 49.3 Hz |
-| 1 kHz | 0 (5 pF) | 35 | 30 | 995 Hz |
+| Setting | csel | Coarse | Fine | Cutoff at tt, schematic core (code map) | Cutoff at tt, extracted core (gain bench) |
+|---|---|---|---|---|---|
+| 1 Hz | 1 (50 pF) | 6 | 30 | 0.985 Hz | 0.981 Hz |
+| 50 Hz | 1 (50 pF) | 29 | 28 | 49.3 Hz | 48.9 Hz |
+| 1 kHz | 0 (5 pF) | 35 | 30 | 995 Hz | 985 Hz |
+
+The extracted core's cutoffs are those of `make figures-record` (`runs/figures/responses_tt.csv`).
 
 ## Behavioural model
 
@@ -165,6 +171,11 @@ level against vdd/2 and computes, from the codes and its coefficients,
   pole that scales with the mirrors' current ratio, and a keep-cascode and a sink-mirror pole
   that scale with the kept current, the sink pole on the half of the signal that passes the
   sink mirror,
+- a factor on G that is quadratic in the common-mode level (vin + vout)/2 about 0.4 V, and
+  the sink's share of the kept current times 1/(1 + exp((knee − vout)/width)), with the knee
+  rising with the kept current, so that the sink leaves its share to the source side when
+  vout falls toward ground and holds the output up (see Design notes, Model THD far below
+  the transistors'),
 - the output conductance against the kept current, the output capacitance (with the inn gate
   that the loop hangs on vout), the bank's 5 or 50 pF and the top level's wire load on vout,
 - the supply current, a diode-like load on ibias, and the input-referred white and flicker
@@ -182,6 +193,8 @@ The 2 pF ADC load and the 10 kohm source stay in your deck. Every coefficient is
 | gout_top, gout_power, cout | the OTA alone with inn tied to out and inp moving with them, `.ac`, 6 points |
 | vos, ileak | the OTA's output current at zero input, at the same 68 points |
 | pair_v, degeneration_v | a DC sweep of vin − vout over ±0.25 V at coarse 28, fine 31 |
+| sink_knee, sink_knee_top, sink_width | the OTA alone with its inputs at 0.4 V, out swept from 0 to 0.5 V in 25 mV steps at coarse 0 and fine 0, coarse 28 and fine 31, coarse 63 and fine 31 |
+| common_slope, common_curve | the OTA alone at coarse 28, fine 31, inputs and output together at 0.2 to 0.7 V, `.ac` at 10 mHz |
 | cbank5, cbank50 | the bank alone, `.ac`, both selects |
 | noise_white, noise_flicker | `.noise` of the whole filter at the 50 Hz setting, as the noise bench runs it |
 | isupply, isupply_ratio, vsg_ref | the supply currents and the ibias pin of the runs above |
@@ -199,8 +212,8 @@ only the block runs that set the cutoff, with no differential sweep, noise run o
 sweep, and prints the model's fine range at coarse 21 and its reach, so that a fault in a
 block that moves the model shows in its own figures. `make model-record` runs both benches
 at the four locked corners and records each corner's card, code map and bench lines in
-`runs/model/` (about 5.5 min, eight runs side by side, in which the model bench took 270 to
-330 s a corner and model_budget 80 to 90 s).
+`runs/model/` (6.5 min with six runs side by side, in which the model bench took 315 to
+380 s a corner and model_budget 64 to 96 s).
 
 | Figure (runs/model/bench_CORNER.txt) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -281,6 +294,42 @@ come from the code map of the schematic core, and the model follows the extracte
 moves the nearest fine code. At 1 Hz the schematic core put fine 30 and 31 at almost the same
 distance from the target (0.985 and 1.015 Hz), and the model puts fine 30 at 0.982 Hz
 (`runs/codemap/codemap_tt.csv` against `runs/model/codemap_tt.csv`).
+
+## Long records through the model
+
+`make spectra` (`tools/spectra.py`) runs the records that the transistors cannot run in CI
+through the compiled model at each corner's card, at the three settings, in the bench
+fixture, and records them in `runs/spectra/` (23 s on 6 workers):
+
+- THD against input amplitude at fin = fc/5, with 64 periods analysed after 4 to settle and
+  128 points a period, at the 28 amplitudes from 0.2 to 1.6 Vpp of the thd bench's reference
+  run (`thd.csv`);
+- the lock-in case, a full-wave rectified carrier 0.2 V + 0.4 V · abs(sin) at five times the
+  setting's nominal cutoff, from the operating point at 0.2 V over 100 time constants of the
+  model's cutoff at that corner, with the DC error and the ripple over the last ten ripple
+  periods and the time until the mean over one ripple period stays within 1 mV of its final
+  value (`rectified.csv`).
+
+| Figure (runs/spectra/summary.txt) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| 1 % THD input, 1 Hz setting | 0.703 Vpp | 0.710 Vpp | 0.659 Vpp | 0.665 Vpp |
+| 1 % THD input, 50 Hz setting | 0.701 Vpp | 0.708 Vpp | 0.658 Vpp | 0.664 Vpp |
+| 1 % THD input, 1 kHz setting | 0.698 Vpp | 0.705 Vpp | 0.655 Vpp | 0.662 Vpp |
+| Lock-in DC error, 1 Hz setting | +1.49 mV | +1.68 mV | +0.85 mV | +1.51 mV |
+| Lock-in DC error, 50 Hz setting | +1.54 mV | +1.72 mV | +1.02 mV | +1.75 mV |
+| Lock-in DC error, 1 kHz setting | +1.89 mV | +1.97 mV | +1.30 mV | +2.11 mV |
+| Lock-in ripple attenuation, 1 Hz setting | 20.7 dB | 19.3 dB | 13.7 dB | 19.1 dB |
+| Lock-in settling to 1 mV, 1 Hz setting | 1.04 s | 0.90 s | 0.48 s | 0.88 s |
+
+The model's THD was checked once against the transistors' thd bench at tt and the 50 Hz
+setting (`make thd-reference`, `runs/thd/reference_tt.txt`, extracted core, 0.01 Vpp steps,
+3 periods to settle and 5 analysed). The model's 1 % point is 0.701 Vpp against 0.720 Vpp,
+2.5 % lower. Its THD is 1.05 times the transistors' at 0.2 Vpp (0.036 against 0.034 %), up
+to 1.35 times between 0.6 and 0.7 Vpp, and 0.86 times at 1.6 Vpp (14.8 against 17.3 %). At
+the 1 Hz setting the transistors' rectified bench gives a DC error of 1.24 mV at tt, and the
+model 1.49 mV with the carrier started from 0.2 V instead of a power-up. The ripple
+attenuation of the model at ss_hot (13.7 dB) is low for the same reason as the transistors'
+ripple row there: the 1 Hz setting sits at 2.2 Hz at that corner.
 
 ## Layout of the OTA core
 
@@ -400,6 +449,11 @@ Other targets record longer runs under `runs/`:
 | `make model-record` | the model bench and model_budget at the four locked corners, with each corner's card and full code map from the model | `runs/model/` |
 | `make tune TARGET=HZ CORNER=tt` | the code triple for a target cutoff from a corner's recorded card | printed |
 | `make tune-record` | the tuning routine at the four corners for 13 targets and two out of range | `runs/tune/` |
+| `make spectra` | THD against amplitude and the rectified lock-in case through the model, four corners, three settings | `runs/spectra/` |
+| `make system` | supply rejection, step settling and the DC error over the input range on the transistors, four corners (about 9 min on 2 cores) | `runs/system/` |
+| `make figures-record` | the gain, noise and offset benches at tt for the datasheet's curves (about 6.5 min on 2 cores) | `runs/figures/` |
+| `make figures` | the datasheet's curves from the records | `doc/*.png` |
+| `make datasheet` | the datasheet's tables from the records | `doc/datasheet.md` |
 | `make dacs` | the two DAC netlists | `spice/` |
 | `make gds` | the OTA core's layout | `build/gds/` |
 | `make layout-picture` | the layout and its picture | `doc/artle_ota_layout.png` |
