@@ -101,7 +101,8 @@ Min and max are the lowest and highest of the four corners, and typ is tt. A sig
 keeps its sign, so min and max of a gain error are its two extremes. The source column says
 whether a figure comes from the transistors (the whole filter, with the OTA core as Magic
 extracts it from its layout and the other blocks from their schematics) or from the model,
-and names the make target and records that made it. The specification column gives the
+and the line under each table names the make target and the records that made it. The
+specification column gives the
 specification's limit, where it has one. The three settings are the committed codes of
 `benches/settings.spice`:
 
@@ -268,8 +269,7 @@ ten targets from 1 Hz to 10 kHz (the cutoff error row above).
 
 The cutoff of one code moves with process, supply and temperature: at codes 0 with 50 pF it
 lies between 0.096 and 0.345 Hz over the corners, and the 1 Hz setting between 0.98 and
-2.2 Hz. The model tells you where a code lands at a corner,
-not on your chip. To hold a cutoff on silicon, measure it (from the step response, whose
+2.2 Hz. The model tells you where a code lands at a corner, not on your chip. To hold a cutoff on silicon, measure it (from the step response, whose
 1 % settling takes 4.6 time constants) and move the fine code. One fine code moves the
 cutoff by about 3 %, one coarse code by about 20 %.
 
