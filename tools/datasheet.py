@@ -7,16 +7,15 @@ import math
 import pathlib
 import re
 import sys
-import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from artle import measure  # noqa: E402
+from artle import measure, spice  # noqa: E402
 
 DATASHEET = ROOT / "doc" / "datasheet.md"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
-LIMIT_FILES = (ROOT / "signoff" / "artle.limits.toml", ROOT / "signoff" / "artle.toml")
+CONFIG = ROOT / "signoff" / "artle.toml"
 TRANSISTORS = "transistors, extracted core"
 MODEL = "model"
 SETTINGS = (("1hz", "1 Hz"), ("50hz", "50 Hz"), ("1khz", "1 kHz"))
@@ -98,24 +97,27 @@ class Records:
 def limits():
     """The specification's limit text and the corners it holds at, by row name."""
     found = {}
-    for path in LIMIT_FILES:
-        with path.open("rb") as handle:
-            for spec in tomllib.load(handle).get("spec", []):
-                unit = spec.get("unit", "")
-                low, high = spec.get("min"), spec.get("max")
-                if low is not None and high is not None and low == -high:
-                    text = f"within ±{high:g} {unit}"
-                elif low is not None and high is not None:
-                    text = f"{low:g} to {high:g} {unit}"
-                elif low is not None:
-                    text = f"at least {low:g} {unit}"
-                else:
-                    text = f"at most {high:g} {unit}"
-                if spec.get("corners"):
-                    text += f" at {', '.join(spec['corners'])}"
-                if spec.get("stretch"):
-                    text += " (stretch)"
-                found[spec["name"]] = text.replace(" uV", " uVrms").replace("  ", " ").strip()
+    try:
+        tables = spice.config_tables(CONFIG)
+    except spice.SimulationError as error:
+        raise DatasheetError(str(error)) from None
+    for table in tables:
+        for spec in table.get("spec", []):
+            unit = spec.get("unit", "")
+            low, high = spec.get("min"), spec.get("max")
+            if low is not None and high is not None and low == -high:
+                text = f"within ±{high:g} {unit}"
+            elif low is not None and high is not None:
+                text = f"{low:g} to {high:g} {unit}"
+            elif low is not None:
+                text = f"at least {low:g} {unit}"
+            else:
+                text = f"at most {high:g} {unit}"
+            if spec.get("corners"):
+                text += f" at {', '.join(spec['corners'])}"
+            if spec.get("stretch"):
+                text += " (stretch)"
+            found[spec["name"]] = text.replace(" uV", " uVrms").replace("  ", " ").strip()
     return {name: re.sub(r"(\d+)000 Hz", r"\1 kHz", text) for name, text in found.items()}
 
 

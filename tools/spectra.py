@@ -5,7 +5,6 @@ import argparse
 import concurrent.futures
 import math
 import pathlib
-import re
 import sys
 import time
 
@@ -120,17 +119,6 @@ def rectified_job(corner, setting, triple, nominal_hz):
     return figures
 
 
-def reference():
-    """The transistors' THD against amplitude from the thd bench's reference run at tt."""
-    text = REFERENCE.read_text()
-    found = {float(whole + "." + fraction): float(value) / 100 for whole, fraction, value in
-             re.findall(r"^thd_(\d)p(\d\d)vpp_pct = (\S+)$", text, re.MULTILINE)}
-    point = re.search(r"^vpp_1pct = (\S+)$", text, re.MULTILINE)
-    if not found or not point:
-        raise measure.MeasurementError(f"{REFERENCE} holds no THD lines or no vpp_1pct")
-    return found, float(point.group(1))
-
-
 def crossing(rows):
     amplitudes, values = zip(*rows)
     try:
@@ -197,7 +185,7 @@ def main(argv=None):
     (OUTPUT / "thd.csv").write_text("\n".join(lines) + "\n")
 
     # Model against the thd bench, tt, 50 Hz setting
-    transistors, transistor_point = reference()
+    transistors, transistor_point = spectra.read_thd_reference(REFERENCE)
     fc, fin, rows = results[("thd", "tt", "50hz")]
     summary.append(f"tt 50hz, model against the transistors' thd bench (runs/thd/reference_tt.txt, extracted core, "
                    f"3 periods to settle and 5 analysed): 1 % THD at {crossing(rows)} against {transistor_point:.4f} Vpp")
