@@ -270,19 +270,22 @@ Model THD far below the transistors'
 ------------------------------------
 
 The first model carried only the degenerated pair's tanh. At the 50 Hz setting, fin = fc/5
-and tt, its THD was 0.038 % at 0.72 Vpp, where the thd bench gives 1.0 % on the
-transistors, and 0.003 % at 0.2 Vpp against 0.034 %. In the loop the OTA sees about a
-fifth of the input as a differential signal at fc/5, so the pair's own curvature adds
-little. The transistors' distortion comes from the level that vin and vout move through
-together. The OTA's transconductance falls by 1.9 % from 0.2 to 0.7 V of common mode
-(coarse 29, fine 28, the OTA's schematic alone), which makes the second harmonic at small amplitudes. Below
-about 0.1 V on vout the sink's output devices leave saturation and the sink takes less than
-its share of the kept current, which sets the steep rise near 0.72 Vpp, where vin reaches
-down to 0.04 V. The model now multiplies G by a quadratic in the common-mode level, and
-takes the sink half's current times 1/(1 + exp((knee − vout)/width)), with the knee rising
-with the kept current (13 mV at coarse 28, 40 mV at coarse 63 at tt). Both are fitted from
-the OTA alone: output sweeps from 0 to 0.5 V at zero input at three codes, and the
-transconductance at six common-mode levels. The model's 1 % point at tt is now 0.701 Vpp
-against the transistors' 0.720 Vpp, and its THD stays within a factor of 1.35 of theirs from
-0.2 to 1.6 Vpp (``make spectra``, ``runs/spectra/summary.txt``). At 0.4 V both terms are
-close to one, and model_fc moved by 0.002 percentage points at most (``make model-record``).
+and tt, its THD was 0.038 % at 0.72 Vpp, where the thd bench gives 1.0 % on the transistors,
+and 0.003 % at 0.2 Vpp against 0.034 % (one run of that model card in the bench fixture, not
+recorded, against ``runs/thd/reference_tt.txt``). In the loop the OTA sees about a fifth of
+the input as a differential signal at fc/5, so the pair's own curvature adds little. The
+transistors' distortion comes from the level that vin and vout move through together. The
+OTA's transconductance falls by 2.1 % from 0.2 to 0.7 V of common mode, which makes the
+second harmonic at small amplitudes. Below about 0.12 V on vout the sink's output devices
+leave saturation and the sink takes less than its share of the kept current, which sets the
+steep rise near 0.72 Vpp, where vin reaches down to 0.04 V. Both figures come from the
+fitted terms of ``runs/model/artle_tt.lib`` (``make model-record``): the common-mode slope
+and curve, and a knee at which the sink still misses 1 % of its share. The model now
+multiplies G by a quadratic in the common-mode level, and takes the sink half's current
+times 1/(1 + exp((knee − vout)/width)), with the knee rising with the kept current (13 mV at
+coarse 28, 40 mV at coarse 63 at tt). Both are fitted from the OTA alone: output sweeps from
+0 to 0.5 V at zero input at three codes, and the transconductance at six common-mode levels.
+The model's 1 % point at tt is now 0.701 Vpp against the transistors' 0.720 Vpp, and its THD
+stays within a factor of 1.35 of theirs from 0.2 to 1.6 Vpp (``make spectra``,
+``runs/spectra/summary.txt``). At 0.4 V both terms are close to one, and model_fc moved by
+0.002 percentage points at most (``make model-record``).

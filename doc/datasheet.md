@@ -34,6 +34,9 @@ that needs a programmable bandwidth from below 1 Hz to the audio range.
 - A Verilog-A model fitted at each corner and a tuning routine that picks the codes for a
   target cutoff
 
+Each figure of this list comes from the tables under Electrical characteristics, which name
+their runs.
+
 ## Block diagram
 
 ```
@@ -65,7 +68,7 @@ that needs a programmable bandwidth from below 1 Hz to the audio range.
 | vss | supply | 0 V | ground and substrate |
 | vin | analog input | 0.2 to 0.6 V | filter input, from a source of up to 10 kohm |
 | vout | analog output | 0.2 to 0.6 V | follows vin below the cutoff, drives a 2 pF sampling load |
-| ibias | bias input | 50 nA | drawn from the pin to vss by your reference, pin at about vdd − 1.1 V |
+| ibias | bias input | 50 nA | drawn from the pin to vss by your reference, pin at about vdd − 1.1 V (vsg_ref of `runs/model/artle_tt.lib`) |
 | coarse0 to coarse5 | static digital input | 0 or vdd | coarse code 0 to 63, a larger code gives a higher cutoff |
 | fine0 to fine4 | static digital input | 0 or vdd | fine code 0 to 31, code 31 gives the highest cutoff of a coarse code |
 | csel | static digital input | 0 or vdd | 1 selects 50 pF, 0 selects 5 pF |
@@ -280,11 +283,13 @@ cutoff by about 3 %, one coarse code by about 20 %.
   output makes a transient and then settles with the new time constant. Discard the output
   for at least 7 time constants of the slower of the two settings (1.1 s at the 1 Hz setting).
   This transient has not been simulated.
-- Keep vin and vout between 0.2 and 0.6 V. Below about 0.15 V the sink's output devices
-  leave saturation, the output is held up, and THD rises steeply. At the 50 Hz setting the
-  1 % THD point of 0.72 Vpp is where vin reaches down to 0.04 V.
+- Keep vin and vout between 0.2 and 0.6 V. Below about 0.12 V the sink's output devices
+  leave saturation, the output is held up, and THD rises steeply (the sink knee of the model
+  cards in `runs/model/`, fitted from the OTA alone). At the 50 Hz setting the 1 % THD point
+  of 0.72 Vpp is where vin reaches down to 0.04 V.
 - Keep the load on vout at 2 pF, or tune with your load in the deck. Every cutoff counts
-  it, so 1 pF more lowers a 5 pF cutoff by about 12 % and a 50 pF cutoff by about 2 %.
+  it, so 1 pF more lowers a 5 pF cutoff by about 12 % and a 50 pF cutoff by about 2 % (from
+  the loads of `runs/model/artle_tt.lib`, 7.3 and 52.3 pF with the 2 pF load).
 - Keep the source below 10 kohm, and draw exactly 50 nA from ibias. The core current, and
   with it every cutoff, scales with the reference.
 - Do not leave a code pin floating. It is read against vdd/2 and has no pull.
@@ -308,7 +313,7 @@ simulator at the card's temperature. The model carries the code map, the mirror 
 pair's large-signal curve, the common-mode slope of its transconductance and the sink's
 headroom at low output, the DC gain, offset, supply current and input-referred white and
 flicker noise. Its cutoff is within 3.1 % of the transistors over 35 code triples at every
-corner, and its THD at the 50 Hz setting is within a factor of 1.35 of the transistors' from
+corner (`make model-record`), and its THD at the 50 Hz setting is within a factor of 1.35 of the transistors' from
 0.2 to 1.6 Vpp at tt, its 1 % point 0.701 Vpp against 0.720 Vpp (`make spectra`,
 `runs/spectra/summary.txt`). It makes no junction leakage beyond one fitted current, no
 mismatch, and no DAC or switch transients, and its noise is fitted at the 50 Hz setting.
