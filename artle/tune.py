@@ -116,27 +116,54 @@ def reach(cutoffs):
     return ends[BOTTOM], ends[TOP]
 
 
+def middle(low, high):
+    """Middle of a fine range in log frequency, the geometric mean of its ends."""
+    return math.sqrt(low * high)
+
+
+def choose_coarse(ranges, target):
+    """Return the coarse code whose fine range holds the target nearest its middle.
+
+    ranges is {coarse: (fine-0 cutoff, fine-31 cutoff)} on one load. A fine range holds the target
+    when its fine-0 cutoff is at or below the target and its fine-31 cutoff at or above it. The
+    distance to the middle is taken in log frequency, and a tie goes to the lower coarse code.
+    """
+    holding = [coarse for coarse, (low, high) in ranges.items() if low <= target <= high]
+    if not holding:
+        lowest = min((low for low, _ in ranges.values()), default=math.nan)
+        highest = max((high for _, high in ranges.values()), default=math.nan)
+        if not target >= lowest:
+            where = f"below fine 0 of every coarse code ({lowest:.5g} Hz), the lowest cutoff"
+        elif not target <= highest:
+            where = f"above fine {TOP_FINE} of every coarse code ({highest:.5g} Hz), the highest cutoff"
+        else:
+            where = "in a gap between coarse codes"
+        raise TuneError(f"{target:g} Hz is {where}")
+    return min(holding, key=lambda coarse: (settings.distance(middle(*ranges[coarse]), target), coarse))
+
+
 def tune(target, cutoffs):
     """Return ((select, coarse, fine), fc_hz) for a target cutoff.
 
-    The load comes first, then the lowest coarse code whose fine range holds the target, then the
-    fine code nearest the target in log frequency, a tie going to the higher code.
+    The load comes first, then the coarse code whose fine range holds the target nearest its middle
+    in log frequency (see choose_coarse), then the fine code nearest the target in log frequency, a
+    tie going to the higher code. The committed settings were chosen by settings.py with another
+    rule, the lowest coarse code that holds the target, so the two may give different triples.
     """
     low, high = reach(cutoffs)
     if not low <= target <= high:
         raise TuneError(f"{target:g} Hz is outside the model's range, {low:.4g} Hz to {high:.5g} Hz")
     select = choose_load(target)
     ends = cutoffs([(select, coarse, fine) for coarse in range(TOP_COARSE + 1) for fine in (0, TOP_FINE)])
-
-    def fine_column(select, coarse, target):
-        column = cutoffs([(select, coarse, fine) for fine in range(TOP_FINE + 1)])
-        return {fine: fc for (_, _, fine), fc in column.items()}
-
+    ranges = {coarse: (ends[(select, coarse, 0)], ends[(select, coarse, TOP_FINE)])
+              for coarse in range(TOP_COARSE + 1)}
     try:
-        coarse, fine, fc = settings.choose(ends, select, target, fine_column)
-    except settings.SettingsError as error:
+        coarse = choose_coarse(ranges, target)
+    except TuneError as error:
         raise TuneError(f"{LOADS[select]}: {error}") from None
-    return (select, coarse, fine), fc
+    column = cutoffs([(select, coarse, fine) for fine in range(TOP_FINE + 1)])
+    fine = settings.choose_fine({fine: fc for (_, _, fine), fc in column.items()}, target)
+    return (select, coarse, fine), column[(select, coarse, fine)]
 
 
 def routine_cutoffs(table):
@@ -181,8 +208,9 @@ def main(argv=None):
         print(f"tune: {error}", file=sys.stderr)
         return 2
     ends = cutoffs([(select, coarse, 0), (select, coarse, TOP_FINE)])
-    print(f"[tune] {LOADS[select]}, coarse {coarse} spans {ends[(select, coarse, 0)]:.5g} to "
-          f"{ends[(select, coarse, TOP_FINE)]:.5g} Hz over its fine codes", flush=True)
+    low, high = ends[(select, coarse, 0)], ends[(select, coarse, TOP_FINE)]
+    print(f"[tune] {LOADS[select]}, coarse {coarse} spans {low:.5g} to {high:.5g} Hz over its fine codes, "
+          f"middle {middle(low, high):.5g} Hz", flush=True)
     print(f"target {target:g} Hz: select {select} ({LOADS[select]}), coarse {coarse}, fine {fine}, "
           f"model cutoff {fc:.5g} Hz ({100 * (fc / target - 1):+.2f} %)")
     return 0

@@ -19,6 +19,10 @@ POWER_RUNS = 4
 BOLTZMANN_OVER_CHARGE = 8.617333e-5
 HEADROOM_SETTINGS = ["lowest", "1hz", "50hz", "1khz", "highest"]
 SETTINGS = ["1hz", "50hz", "1khz"]
+SPREAD_NOMINAL = "nominal"
+SPREAD_ENDS = {"vdd": {"1.7v": 1.7, "1.9v": 1.9}, "temp": {"0c": None, "70c": None}}
+SPREAD_SUPPLIES = (1.7, 1.8, 1.9)
+SPREAD_TEMPERATURES = (0, 10, 20, 27, 40, 50, 60, 70)
 PSRR_FREQUENCIES = {"50hz": 50.0, "1khz": 1000.0}
 PSRR_DC_HZ = 0.01
 PSRR_FLAT_DB = 0.1
@@ -328,9 +332,50 @@ def step():
         say(name, value)
 
 
+def supply_taps(name, expected):
+    """Supply and DAC outputs after an .op at a supply of the bench's own."""
+    supply, *outputs = numbers(name, 4)
+    if abs(supply - expected) > 1e-6:
+        raise measure.MeasurementError(f"{name}: supply {supply:g} V, expected {expected:g} V")
+    for value in outputs:
+        if not 0 < value < supply:
+            raise measure.MeasurementError(f"{name}: tap at {value:g} V lies outside the supply, a false .op")
+
+
+def spread():
+    """Each setting's cutoff at the supply and temperature ends against its 1.8 V, 27 C value."""
+    worst = {}
+    for setting in SETTINGS:
+        cutoffs = {}
+        for condition in [SPREAD_NOMINAL] + [end for ends in SPREAD_ENDS.values() for end in ends]:
+            supply_taps(f"spread_taps_{setting}_{condition}.txt", SPREAD_ENDS["vdd"].get(condition, 1.8))
+            cutoffs[condition] = cutoff(f"spread_{setting}_{condition}.txt")
+            say(f"fc_{setting}_{condition.replace('.', 'p')}_hz", cutoffs[condition])
+
+        # Deviation of each end from the nominal cutoff
+        for quantity, ends in SPREAD_ENDS.items():
+            for end in ends:
+                deviation = 100 * (cutoffs[end] / cutoffs[SPREAD_NOMINAL] - 1)
+                say(f"dev_{setting}_{end.replace('.', 'p')}_pct", deviation)
+                if abs(deviation) > worst.get(quantity, -1.0):
+                    worst[quantity] = abs(deviation)
+    say("spread_vdd_pct", worst["vdd"])
+    say("spread_temp_pct", worst["temp"])
+
+
+def spread_temperature():
+    """The 1 Hz setting's cutoff from 0 to 70 C at 1.7, 1.8 and 1.9 V."""
+    for supply in SPREAD_SUPPLIES:
+        for temperature in SPREAD_TEMPERATURES:
+            condition = f"{supply:g}v_{temperature}c"
+            supply_taps(f"spread_taps_{condition}.txt", supply)
+            say(f"fc_1hz_{condition.replace('.', 'p')}_hz", cutoff(f"spread_{condition}.txt"))
+
+
 BENCHES = {"headroom": headroom, "reach": reach, "gain": gain, "offset": offset, "noise": noise, "thd": thd,
            "power": power, "function": function, "rectified": rectified, "stability": stability,
-           "psrr": psrr, "step": step}
+           "psrr": psrr, "step": step, "spread": spread,
+           "spread_temperature": spread_temperature}
 
 
 def main(argv):

@@ -289,3 +289,80 @@ The model's 1 % point at tt is now 0.701 Vpp against the transistors' 0.720 Vpp,
 stays within a factor of 1.35 of theirs from 0.2 to 1.6 Vpp (``make spectra``,
 ``runs/spectra/summary.txt``). At 0.4 V both terms are close to one, and model_fc moved by
 0.002 percentage points at most (``make model-record``).
+
+A code's cutoff follows the supply
+----------------------------------
+
+The coarse string runs from vdd to vss, and every corner is judged at its own supply, so no
+row saw that a code chosen at 1.8 V and 27 C gives another filter at 1.7 V. The spread bench
+(``make spread``, ``runs/spread/summary.txt``) reads the 1 Hz setting at 1.70, 0.981 and
+0.565 Hz at 1.7, 1.8 and 1.9 V at tt, and at 0.744 and 1.60 Hz at 0 and 70 C. Each tap step
+and the string's common level scale with vdd, and the kept share is exponential in Vgc, so
+5.6 % of supply becomes +73 / −42 % of cutoff. The fix hangs the string from vdd under a
+replica of the PMOS mirror and steering devices and feeds its bottom from a current V / Rb,
+Rb of the string's own type. It is not built yet, and the spread rows stand in
+``signoff/pending`` with these figures.
+
+A user's deck that overflows on its first Newton step
+-----------------------------------------------------
+
+The reach and power benches set ``noopiter`` after the extracted core made ngspice's first
+Newton step overflow in the coarse string (Overflow in the coarse string on the extracted
+core, above). With the option taken out again, the power bench printed "Error: 2.26818e+225, 2 out
+of range for ^" at tt, and the reach bench, which first showed it at ss_cold, now passes at
+the four locked corners without it (``make first-newton``, ``runs/first_newton/summary.txt``).
+Which run overflows changes with the netlist and the deck, and a user's own deck cannot be
+checked here, so the datasheet and the README tell you to set the option in your deck while
+the coarse string is res_xhigh_po.
+
+Temperature law of the coarse step
+----------------------------------
+
+A string hung from vdd and fed by a current V / Rb keeps its steps over the supply, but V
+still needs a temperature law. The textbook share, a logistic in Vgc over n·UT, asks for a
+PTAT step. The share of the extracted OTA alone was measured at 0, 27 and 70 C at tt, as G
+at fine 31 over G with the whole current kept, over Vgc from −100 to 220 mV (``make
+held-law``, ``runs/held/share_tt.txt``). The Vgc that holds a code's 27 C share moves by 0.28
+to 0.44 of a PTAT step at codes 0 to 6 and by less than 0.05 of one at codes 35 to 42, so no
+single law about Vgc = 0 holds every code. The spread bench with the string hung from vdd and
+an ideal feed (``runs/held/spread_tt.txt``) shows the consequences:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Feed of the string
+     - spread_vdd_pct
+     - spread_temp_pct
+     - Worst share error over 64 codes, from the share runs
+   * - today's string from vdd to vss
+     - 73.0
+     - 62.9
+     -
+   * - flat current
+     - 1.4
+     - 63.5
+     - 85.6 %
+   * - PTAT current
+     - 1.4
+     - 102.3
+     - 105.3 %
+   * - 0.33 of a PTAT move about Vgc = 0 (best blend)
+     - not run
+     - not run
+     - 16.3 %
+   * - 0.58 of a PTAT move about Vgc = 64 mV
+     - 1.4
+     - 7.2
+     - 10.4 %
+
+A flat step leaves the temperature spread where it is, and a PTAT step alone drives the 1 Hz
+setting to +102 % at 0 C and −56 % at 70 C. The step chosen for the new string moves by 0.58
+of a PTAT step about Vgc = 64 mV (near code 39), which is a 0.58-PTAT step plus a Vgc offset
+of −0.124 mV/K from 27 C. It holds the three settings within +6.9 / +3.7 %, +7.2 / −4.2 % and
++3.3 / −3.0 % at 0 / 70 C. These runs are at tt with ideal feeds, so the law still has to be
+built in transistors and checked at the other corners.
+
+The model bench's free share fit is no guide to this drift. From one temperature to the next
+it trades gm0 against the squeeze terms (gm0 is 52 uS at 27 C and 124 uS at 70 C), so its
+share_v0 (−33, −53 and −119 mV at 0, 27 and 70 C) moves for that reason too. The share_v0
+of the ss_cold and ss_hot cards come from the same fit.

@@ -4,8 +4,9 @@ Design review
 The ARTLE plan was reviewed before design work began, and the first cut, the schematic that
 meets every binding row at the locked corners, was reviewed again. Findings R1 to R11 come
 from the first review, each with a failing case worked by hand from the kit's model files,
-R12 to R14 from the second, R17 from the review of the drawn core's plan, and R15, R16
-and R18 from the review of the model's plan. The table
+R12 to R14 from the second, R17 from the review of the drawn core's plan, R15, R16
+and R18 from the review of the model's plan, and R20 to R23 from the review of the plan to
+hold each code's cutoff over the supply and temperature range. The table
 gives the fix that the netlists carry, or the reason for none, and the test or run that
 covers it. A run named here is recorded under ``runs/`` or is a row of ``signoff run
 signoff/artle.toml``, which CI makes at the four locked corners (tt, ss_cold, ss_hot,
@@ -254,4 +255,58 @@ Findings
        the four corners for this fault. In ``make model-record`` the bench took 64 to 96 s a
        corner, most of it in the 68 operating points of the OTA alone, against 315 to 380 s
        for the model bench.
-
+   * - R20
+     - high
+     - The coarse string runs from vdd to vss, so its tap step (2.87 mV at 1.8 V) and its
+       common level scale with the supply, and the kept share is exponential in Vgc. A code
+       chosen at 1.8 V gives another cutoff at 1.7 or 1.9 V. No row of the specification
+       sees it, because each corner is judged at its own supply.
+     - The string hung from vdd under a replica top element and fed at its bottom by a
+       current V / Rb through a resistor of the string's own type, so that each step is
+       V · Rt / Rb, with the temperature law of V taken from R21. Not built yet.
+     - The spread bench (``benches/spread.sp``, ``make spread``, ``runs/spread/summary.txt``)
+       at the process and passives of the four locked corners, on the extracted core, with
+       today's string: the 1 Hz setting moves by +73.0 and −42.5 % at 1.7 and 1.9 V at tt,
+       the 50 Hz setting by +30.2 and −23.8 %, the 1 kHz setting by +21.1 and −18.0 %. The
+       worst deviation over the supply is 73.0 to 73.5 % at the four corners, and over
+       0 to 70 C 62.6 to 63.2 %. The rows spread_vdd (at most 10 %) and spread_temp (at most
+       20 %) and the fault that hangs the string from vdd to vss again come with the fix, and
+       ``signoff/pending`` lists them until then.
+   * - R21
+     - high
+     - At fixed steps the 50 Hz and 1 kHz settings move by only −1.0 / +8.0 % and
+       +0.5 / +1.4 % over 0 to 70 C, because the kept share's zero point drifts against UT
+       (share_v0 −33 mV at ss_cold and −89 mV at ss_hot, share_slope 1.20 at both). A step
+       that only tracks UT leaves that drift uncancelled, about +35 to +65 % at 0 C and
+       −40 to −46 % at 70 C at those settings.
+     - Fit the share against Vgc of the OTA alone at 0, 27 and 70 C, and choose the
+       temperature law of V (flat, PTAT or a blend) from that fit and from the spread bench
+       with an ideal feed.
+     - The share of the OTA alone at 0, 27 and 70 C at tt, and the spread bench at tt with
+       the string hung from vdd and fed by an ideal current (``make held-law``,
+       ``runs/held/share_tt.txt`` and ``runs/held/spread_tt.txt``, outside CI). A flat feed
+       leaves spread_temp_pct at 63.5 %, a PTAT feed raises it to 102.3 %, and a step of
+       0.58 of a PTAT step about Vgc = 64 mV gives 7.2 %, with spread_vdd_pct 1.4 % for each
+       (design notes, Temperature law of the coarse step). Not run yet: the law built in
+       transistors, and the other corners.
+   * - R22
+     - medium
+     - With a resistor at the top of a string hung from vdd and fed by a PTAT current,
+       vdd − Vc grows from 1.09 V at 0 C to 1.37 V at 70 C while the PMOS Vsg falls about
+       100 mV, which takes 0.2 to 0.3 V from the steering and keep devices against a least
+       margin of 73.7 mV today. vcasp, today the vdd/6 tap of the same string, would sit
+       out of place on a string hung from vdd.
+     - A replica top element (a PMOS mirror unit and a steering device at the same current
+       density) holding vdd − Vc near 1.13 V at 1.7 V, and a driver of vcasp of its own that
+       keeps the keep devices saturated with vout at 0.6 V. Not built yet.
+     - The headroom bench at 1.7 and 1.9 V and at 0 and 70 C at each process corner,
+       printing vdd − Vc and vcasp, with the least core margin at least 73.7 mV. Not run
+       yet, because it judges the new string.
+   * - R23
+     - low
+     - The power target of 2.5 uW does not add up: without the string's 1 uA, 2.26 uW
+       remain at tt, and a current source for the string adds 0.3 to 0.6 uA.
+     - Design target 3 uW at tt for the filter with the new string, and 5 uW for the
+       second-order version with the reference cell at the low end of its range.
+     - The power bench at tt, printing the string's current. Not run yet, because the
+       string's current source is not built.

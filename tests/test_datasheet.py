@@ -13,7 +13,7 @@ SPEC.loader.exec_module(datasheet)
 DatasheetError = datasheet.DatasheetError
 RECORDS = ["runs/typical/results_tt.csv", *[f"runs/corners/results_{corner}.csv" for corner in ("ss_cold", "ss_hot", "ff_hot")],
            *[f"runs/model/bench_{corner}.txt" for corner in datasheet.CORNERS], "runs/system/system.csv",
-           "runs/spectra/thd.csv", "runs/spectra/rectified.csv"]
+           "runs/spread/spread.csv", "runs/spectra/thd.csv", "runs/spectra/rectified.csv"]
 
 
 @pytest.fixture

@@ -790,3 +790,86 @@ def test_post_psrr_refuses_a_sweep_that_is_not_flat_at_its_start(tmp_path):
     print("rejected:", result.stderr.strip().splitlines()[-1:])
     assert result.returncode != 0
     assert "is not at DC" in result.stderr
+
+
+# spread bench post-processing
+
+SPREAD_NOMINAL_HZ = {"1hz": 1.0, "50hz": 50.0, "1khz": 1000.0}
+SPREAD_CONDITIONS = ("nominal", "1.7v", "1.9v", "0c", "70c")
+
+
+def spread_folder(path, ratios):
+    """Write the spread bench's records, each end's cutoff a ratio of the setting's nominal one."""
+    for setting, nominal in SPREAD_NOMINAL_HZ.items():
+        freq = log_grid(nominal / 1000, nominal * 1000, 20)
+        for condition in SPREAD_CONDITIONS:
+            fc = nominal * ratios.get((setting, condition), 1.0)
+            write_wrdata(path / f"spread_{setting}_{condition}.txt", np.column_stack([freq, first_order(freq, fc)]))
+            supply = {"1.7v": 1.7, "1.9v": 1.9}.get(condition, 1.8)
+            (path / f"spread_taps_{setting}_{condition}.txt").write_text(f"{supply} 0.64 0.56 0.3\n")
+    return path
+
+
+def spread_figures(result):
+    assert result.returncode == 0, result.stderr
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in result.stdout.splitlines() if " = " in line)}
+
+
+@pytest.mark.parametrize("low, high", [(1.3, 0.8), (1.1, 0.6)])
+def test_post_spread_takes_the_worst_end_of_either_sign(tmp_path, low, high):
+    ratios = {("50hz", "1.7v"): low, ("50hz", "1.9v"): high, ("1khz", "0c"): 0.95, ("1hz", "70c"): 1.12}
+    figures = spread_figures(run_post(spread_folder(tmp_path, ratios), "spread"))
+    print({name: value for name, value in figures.items() if name.startswith("spread")})
+    assert figures["fc_50hz_nominal_hz"] == pytest.approx(50.0, rel=2e-3)
+    assert figures["dev_50hz_1p7v_pct"] == pytest.approx(100 * (low - 1), abs=0.3)
+    assert figures["dev_50hz_1p9v_pct"] == pytest.approx(100 * (high - 1), abs=0.3)
+    assert figures["spread_vdd_pct"] == pytest.approx(100 * max(abs(low - 1), abs(high - 1)), abs=0.3)
+    assert figures["spread_temp_pct"] == pytest.approx(12.0, abs=0.3)
+    assert figures["dev_1khz_0c_pct"] == pytest.approx(-5.0, abs=0.3)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("false tap", "lies outside the supply"),
+    ("wrong supply", "expected 1.9 V"),
+    ("missing record", "spread_1khz_70c.txt: no such file"),
+    ("garbled", "non-numeric"),
+])
+def test_post_spread_rejects(tmp_path, case, message):
+    folder = spread_folder(tmp_path, {})
+    if case == "false tap":
+        (folder / "spread_taps_50hz_0c.txt").write_text("1.8 0.64 312.5 0.3\n")
+    elif case == "wrong supply":
+        (folder / "spread_taps_1hz_1.9v.txt").write_text("1.8 0.64 0.56 0.3\n")
+    elif case == "missing record":
+        (folder / "spread_1khz_70c.txt").unlink()
+    elif case == "garbled":
+        path = folder / "spread_1hz_nominal.txt"
+        lines = path.read_text().splitlines()
+        lines[40] = lines[40].replace("e", "x", 1)
+        path.write_text("\n".join(lines) + "\n")
+    result = run_post(folder, "spread")
+    print("rejected:", result.stderr.strip().splitlines()[-1:])
+    assert result.returncode != 0
+    assert "spread_vdd_pct" not in result.stdout
+    assert message in result.stderr
+
+
+def test_post_spread_temperature_reads_every_point(tmp_path):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import post
+    freq = log_grid(1e-3, 1e3, 20)
+    for supply in post.SPREAD_SUPPLIES:
+        for temperature in post.SPREAD_TEMPERATURES:
+            fc = 1.0 + 0.01 * temperature - (supply - 1.8)
+            condition = f"{supply:g}v_{temperature}c"
+            write_wrdata(tmp_path / f"spread_{condition}.txt", np.column_stack([freq, first_order(freq, fc)]))
+            (tmp_path / f"spread_taps_{condition}.txt").write_text(f"{supply} 0.64 0.56 0.3\n")
+    figures = spread_figures(run_post(tmp_path, "spread_temperature"))
+    assert len(figures) == len(post.SPREAD_SUPPLIES) * len(post.SPREAD_TEMPERATURES)
+    assert figures["fc_1hz_1p7v_0c_hz"] == pytest.approx(1.1, rel=2e-3)
+    assert figures["fc_1hz_1p9v_70c_hz"] == pytest.approx(1.6, rel=2e-3)
+    (tmp_path / "spread_1.8v_40c.txt").unlink()
+    result = run_post(tmp_path, "spread_temperature")
+    assert result.returncode != 0
+    assert "spread_1.8v_40c.txt" in result.stderr

@@ -67,6 +67,8 @@ class Records:
                 self.bench[(name, corner)] = number(value, f"{path.relative_to(ROOT)} {name}")
         self.system = {(row["figure"], row["corner"]): number(row["value"], f"runs/system/system.csv {row['figure']}")
                        for row in read_csv("runs/system/system.csv")}
+        self.spread = {(row["figure"], row["corner"]): number(row["value"], f"runs/spread/spread.csv {row['figure']}")
+                       for row in read_csv("runs/spread/spread.csv")}
         self.rectified = {}
         for row in read_csv("runs/spectra/rectified.csv"):
             for name, value in row.items():
@@ -86,7 +88,7 @@ class Records:
                 raise DatasheetError(f"runs/spectra/thd.csv {corner} {setting}: {error}") from None
 
     def values(self, source, name):
-        table = {"results": self.results, "bench": self.bench, "system": self.system,
+        table = {"results": self.results, "bench": self.bench, "system": self.system, "spread": self.spread,
                  "rectified": self.rectified, "thd": self.thd}[source]
         missing = [corner for corner in CORNERS if (name, corner) not in table]
         if missing:
@@ -175,6 +177,16 @@ for setting, label in SETTINGS:
                        f"step.settle_{setting}_{name}_ms", 1, "ms", None, TRANSISTORS))
 SYSTEM_RUN = "`make system` (runs/system/system.csv)"
 
+SPREAD_ROWS = []
+for setting, label in SETTINGS:
+    for end, name in (("1.7 V", "1p7v"), ("1.9 V", "1p9v")):
+        SPREAD_ROWS.append(("Cutoff change with supply", f"{label} setting, {end} against 1.8 V, 27 C", "spread",
+                            f"spread.dev_{setting}_{name}_pct", 1, "%", None, TRANSISTORS))
+    for end, name in (("0 C", "0c"), ("70 C", "70c")):
+        SPREAD_ROWS.append(("Cutoff change with temperature", f"{label} setting, {end} against 27 C, 1.8 V",
+                            "spread", f"spread.dev_{setting}_{name}_pct", 1, "%", None, TRANSISTORS))
+SPREAD_RUN = "`make spread` (runs/spread/spread.csv)"
+
 MODEL_ROWS = [
     ("Model cutoff against the transistors", "35 code triples, both loads, worst", "bench", "fc_err_pct", 1, "%",
      "model_fc", "model and transistors"),
@@ -203,6 +215,7 @@ for setting, label in SETTINGS:
 LONG_RUN = "`make spectra` (runs/spectra/thd.csv and rectified.csv)"
 
 TABLES = (("characteristics", CHARACTERISTICS, CHARACTERISTICS_RUN), ("system", SYSTEM, SYSTEM_RUN),
+          ("spread", SPREAD_ROWS, SPREAD_RUN),
           ("model", MODEL_ROWS, MODEL_RUN), ("long", LONG_ROWS, LONG_RUN))
 
 

@@ -95,9 +95,11 @@ def main(argv=None):
     lines = [f"{results.GENERATED} from signoff sim {args.config} at {args.corner}",
              results.CSV_HEADER]
     table = [("Row", "Value", "Unit", "Limit", "Status", "Bench")]
+    sources = {}
     for name in names:
         try:
-            found = results.read_rows(folder / name / "spec", name, labels)
+            source = sources[name] = results.core_source(folder / f"{name}.log")
+            found = results.read_rows(folder / name / "spec", name, labels, source)
         except (results.ResultsError, ValueError) as error:
             print(f"results: {error}", file=sys.stderr)
             return 1
@@ -120,7 +122,7 @@ def main(argv=None):
     for row in table:
         print("  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)))
     print(f"results: {len(names)} benches in {wall:.0f} s wall on {args.workers} cores, "
-          f"logs and times in {folder.relative_to(ROOT)}")
+          f"{' and '.join(sorted(set(sources.values())))}, logs and times in {folder.relative_to(ROOT)}")
     return 0
 
 

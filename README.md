@@ -58,8 +58,11 @@ each of those blocks with its estimated wire loads. The tt column is the run of 
 (`runs/typical/results_tt.csv`). The corner columns are the runs of `make corners`
 (`runs/corners/results_CORNER.csv`), which run each bench by `signoff sim --corner` with
 the settings chosen at tt. Offset rows use 30 mismatch samples. The status column of those
-files is the wording of `signoff sim`, which says "on the schematic" for every run; its log
-names the blocks it took from their schematics, and artle_ota is not among them.
+files says whether a row was met or missed and where the OTA core came from, as in "met,
+extracted core" or "missed, schematic core". `tools/results.py` reads the core's source from
+the line of each bench's `signoff sim` log that names the blocks taken from their
+schematics, and writes no table when that line is missing or cannot be read. Every row of
+these runs says "extracted core".
 
 | Row | Specification | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -135,6 +138,42 @@ worst. `signoff/pending` lists both, and `doc/design_notes.rst` gives the reason
 stays. At code 0, vout − vin reaches −8.4 mV at the ends of the input range at ff, 1.9 V,
 70 C with slow passives, where the kept current is smallest; the 1 Hz setting stays within
 1.2 mV.
+
+### Cutoff over supply and temperature
+
+The locked corners hold a code's cutoff only at the supply and temperature of each corner.
+A code chosen at 1.8 V and 27 C does not hold its cutoff over the operating range yet,
+because the coarse string runs from vdd to vss. Its tap step and its common level scale with
+the supply, and the kept share is exponential in Vgc, so 5.6 % of supply moves a code's
+cutoff by tens of percent. `make spread` runs the spread bench (`benches/spread.sp`) at the
+process and passives of each locked corner: each setting at 1.8 V and 27 C, at 1.7 and 1.9 V
+(27 C), and at 0 and 70 C (1.8 V), on the extracted core (`runs/spread/summary.txt`). The
+table gives tt and ff_hot, the corner with the largest deviations. ss_cold and ss_hot share
+their process and passives, so the bench gives them the same figures.
+
+| Setting | Corner | 1.7 V | 1.8 V, 27 C | 1.9 V | 0 C | 70 C |
+|---|---|---|---|---|---|---|
+| 1 Hz | tt | 1.70 Hz (+73.0 %) | 0.981 Hz | 0.565 Hz (−42.5 %) | 0.744 Hz (−24.2 %) | 1.60 Hz (+62.9 %) |
+| 1 Hz | ff_hot | 2.06 Hz (+73.5 %) | 1.19 Hz | 0.682 Hz (−42.6 %) | 0.901 Hz (−24.1 %) | 1.94 Hz (+63.2 %) |
+| 50 Hz | tt | 63.6 Hz (+30.2 %) | 48.9 Hz | 37.3 Hz (−23.8 %) | 48.4 Hz (−1.0 %) | 52.8 Hz (+8.0 %) |
+| 50 Hz | ff_hot | 78.8 Hz (+30.3 %) | 60.5 Hz | 46.1 Hz (−23.8 %) | 59.9 Hz (−0.9 %) | 65.2 Hz (+7.9 %) |
+| 1 kHz | tt | 1193 Hz (+21.1 %) | 985 Hz | 808 Hz (−18.0 %) | 991 Hz (+0.5 %) | 999 Hz (+1.4 %) |
+| 1 kHz | ff_hot | 1438 Hz (+21.5 %) | 1183 Hz | 969 Hz (−18.1 %) | 1189 Hz (+0.5 %) | 1200 Hz (+1.4 %) |
+
+The worst deviation over the two supply ends and the three settings is 73.0 % at tt and
+73.5 % at ff_hot, and over the two temperature ends 62.9 % and 63.2 %. The project's rows
+on these figures (at most 10 % over supply and 20 % over temperature at every corner) come
+with the string hung from vdd and fed from a current of its own resistor type, and until
+then `signoff/pending` lists them with these figures. At fixed steps the 50 Hz and 1 kHz
+settings move little over temperature, because the Vgc that holds their share barely
+moves from 0 to 70 C, while the lowest codes, the 1 Hz setting among them, need a third of a
+PTAT step (`make held-law`, `runs/held/share_tt.txt`, and the design note Temperature law of
+the coarse step).
+
+![1 Hz setting against temperature](doc/spread_1hz.png)
+
+The figure shows the 1 Hz setting's cutoff from 0 to 70 C at 1.7, 1.8 and 1.9 V at tt
+(bench spread_temperature of `make spread`, `runs/spread/spread.csv`).
 
 ### Settings
 
@@ -245,7 +284,9 @@ The model assumes the 50 nA reference. It makes no junction leakage beyond the f
 ileak, and its noise is fitted at the 50 Hz setting. If you simulate the transistor netlists
 in your own deck rather than the model, note that the coarse string's res_xhigh_po can
 overflow on ngspice's first Newton step ("out of range for ^"), and `.option noopiter`
-avoids it.
+avoids it. Without the option, the power bench printed that error at tt and the reach
+bench at none of the four locked corners (`make first-newton`,
+`runs/first_newton/summary.txt`).
 
 ## Tuning
 
@@ -258,11 +299,13 @@ It loads the corner's card from `runs/model/`, runs the compiled model in the be
 (10 kohm source, 2 pF ADC load), and chooses in three steps:
 
 1. the load, 50 pF below 500 Hz and 5 pF from 500 Hz up;
-2. the lowest coarse code whose fine range (fine 0 to 31 at that code) holds the target;
+2. among the coarse codes whose fine range (fine 0 to 31 at that code) holds the target, the
+   one whose middle, the geometric mean of its fine 0 and fine 31 cutoffs, lies nearest the
+   target in log frequency, a tie going to the lower code;
 3. the fine code nearest the target in log frequency, a tie going to the higher code.
 
-For 37 Hz at tt it prints `select 1 (50 pF), coarse 27, fine 29, model cutoff 36.683 Hz
-(-0.86 %)`. A target outside the corner's range is refused with the range (0.1205 Hz to
+For 37 Hz at tt it prints `select 1 (50 pF), coarse 30, fine 14, model cutoff 37.179 Hz
+(+0.48 %)`. A target outside the corner's range is refused with the range (0.1205 Hz to
 18711 Hz at tt), and so is a target or corner that cannot be read (`make tune-record`,
 `runs/tune/targets.txt`). The 500 Hz crossover (figures from the model's code maps,
 `runs/model/codemap_CORNER.csv`) keeps the 50 pF bank, with its lower noise, up to where its
@@ -275,7 +318,7 @@ judge the routine at each corner (`runs/model/bench_CORNER.txt`):
 |---|---|---|---|---|---|
 | Largest step between adjacent cutoffs that the routine can give, 1 Hz to 10 kHz (tuning_step) | at most 5 % | 2.56 % | 1.98 % | 2.56 % | 1.95 % |
 | The same over the whole reach (step_reach_pct, not judged) | | 3.65 % | 5.17 % | 3.74 % | 2.66 % |
-| Worst error of the transistors, extracted core, at the routine's triples for 1, 3, 10, 30, 50, 100, 300 Hz, 1, 3 and 10 kHz (tuning_error) | at most 5 % | 1.78 % | 2.09 % | 2.16 % | 1.63 % |
+| Worst error of the transistors, extracted core, at the routine's triples for 1, 3, 10, 30, 50, 100, 300 Hz, 1, 3 and 10 kHz (tuning_error) | at most 5 % | 1.34 % | 1.92 % | 1.31 % | 1.09 % |
 
 The step is taken over the model's full code map, with the 50 pF cutoffs below the
 crossover and the 5 pF cutoffs from it up, from the cutoff at or below 1 Hz to the one at or
@@ -283,17 +326,35 @@ above 10 kHz. At the bottom of the reach at ss_cold only coarse 0 and 1 overlap,
 steps of coarse 0 grow to 5.2 % at 0.1 Hz. The routine works within one coarse code, so its
 own rounding is at most half of that code's fine step, not half of the step in the table
 (the largest fine step on the model's code map at tt is 4.1 %). The worst
-target at every corner is 1 kHz, at 5 pF, coarse 35, where the transistors run 0.4 to 0.8 %
-above the model. `make tune-record` runs the routine at the four corners for 13 targets and
-two refused ones (`runs/tune/targets.txt`).
+targets are 50 Hz at tt, 1 kHz at ss_cold, 3 kHz at ss_hot and 1 Hz at ff_hot. `make
+tune-record` runs the routine at the four corners for 13 targets and two refused ones
+(`runs/tune/targets.txt`).
 
-At tt the routine gives the coarse codes of the committed settings, and a fine code one
-higher at each (1 Hz: 6 and 31; 50 Hz: 29 and 29; 1 kHz: 35 and 31). The committed settings
-come from the code map of the schematic core, and the model follows the extracted core. At
-50 Hz and 1 kHz the extracted core's cutoffs are 1.0 to 1.5 % lower at those codes, which
-moves the nearest fine code. At 1 Hz the schematic core put fine 30 and 31 at almost the same
-distance from the target (0.985 and 1.015 Hz), and the model puts fine 30 at 0.982 Hz
-(`runs/codemap/codemap_tt.csv` against `runs/model/codemap_tt.csv`).
+An earlier routine took the lowest coarse code whose fine range holds the target. That put
+targets in the top fine codes of a coarse code, where the fine steps are widest, as at
+ss_hot, where 7.3 Hz landed on coarse 14, fine 30, at −1.43 %. The middle rule puts it on
+coarse 17, fine 16, at −1.27 %. `make tune-compare` runs both rules on the model's code maps
+and reads the transistors at each rule's triples from the model bench records before and
+after the change (`runs/tune/rules.txt`):
+
+| Worst error against the target | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Model, the ten bench targets, lowest coarse code | 1.71 % | 1.65 % | 1.58 % | 1.06 % |
+| Model, the ten bench targets, middle rule | 1.33 % | 1.89 % | 1.33 % | 1.00 % |
+| Model, 801 targets from 1 Hz to 10 kHz, lowest coarse code | 1.78 % | 2.18 % | 1.86 % | 1.32 % |
+| Model, 801 targets from 1 Hz to 10 kHz, middle rule | 1.67 % | 2.27 % | 1.62 % | 1.13 % |
+| Transistors, the ten bench targets, lowest coarse code | 1.78 % | 2.09 % | 2.16 % | 1.63 % |
+| Transistors, the ten bench targets, middle rule (tuning_error) | 1.34 % | 1.92 % | 1.31 % | 1.09 % |
+
+The middle rule lowers the worst error at tt, ss_hot and ff_hot. At ss_cold the model's own
+worst error rises by 0.1 to 0.24 points, because there the lowest fine codes have the widest
+steps (4.2 to 4.4 % against 3.8 to 4.0 % in the middle of the range), while the transistors'
+worst error still falls.
+
+At tt the routine no longer gives the committed settings' codes. For 1 Hz, 50 Hz and 1 kHz
+it picks coarse 9 and fine 14, coarse 32 and fine 14, and coarse 38 and fine 17, where the
+committed settings, chosen on the code map with fine 31 first, hold coarse 6, 29 and 35 with
+fine 30, 28 and 30. The settings stay as they are, because every bench and record uses them.
 
 ## Long records through the model
 
@@ -422,14 +483,31 @@ of each configuration in `signoff/`, which is what CI runs.
     bash .ci/setup && make
     make test
 
-`make` draws the OTA core (`make gds`), runs every bench of `signoff/artle.toml` at tt
-through `signoff sim`, which extracts the core from that layout, and writes the results
-table `runs/typical/results_tt.csv`. It uses at most `WORKERS` cores at once (4 unless you
-set it). The offset bench, whose 30 mismatch samples run side by side, starts first on all
-of them, and the other benches then take one core each. One run of `make` with 4 workers
-took 240 s (4 min), with other runs sharing the machine's 8 cores. Each bench's log and
-`signoff sim` folder, and the bench times (`bench_times_tt.csv`), go to
-`build/results/tt/`. `make corners` writes the same under `build/results/CORNER/`.
+`make` first builds what the configurations in `signoff/` load, which is the two DAC
+netlists (`make dacs`), the OTA core's layout (`make gds`) and the compiled model
+(`make model`). It then runs every bench of `signoff/artle.toml` at tt through
+`signoff sim`, which extracts the core from that layout, and writes the results table
+`runs/typical/results_tt.csv`. A missed row stands in the table as missed, and `make` still
+succeeds. A bench that cannot run, or a log whose netlist line cannot be read, stops it with
+no table. `make` uses at most `WORKERS` cores at once, which is the machine's core count
+(`nproc`) unless you set it. On a machine that you share, set it to your share, as in
+`make WORKERS=3`. The offset bench, whose 30 mismatch samples run side by side, starts first
+on all of them, and the other benches then take one core each.
+
+Both commands run in the same order in CI (`.ci/run`), with an empty home and the default
+`WORKERS`. CI fails if either command fails, and prints `signoff/pending` at the end.
+
+| Run | Wall time |
+|---|---|
+| `bash .ci/setup && make WORKERS=3` with an empty home, in a copy of the tree without `build/` or `.git` | 1316 s (22 min) |
+| the benches within it (`build/results/tt/bench_times_tt.csv`) | 1310 s |
+| the model bench within it, on one core | 696 s |
+| the offset bench within it, on 3 cores | 428 s |
+
+Other runs shared the machine's 8 cores during that run. The model bench starts after the
+offset bench and the short benches, so it sets the wall time. Each bench's log and
+`signoff sim` folder, and the bench times (`bench_times_tt.csv`), go to `build/results/tt/`.
+`make corners` writes the same under `build/results/CORNER/`.
 
 Other targets record longer runs under `runs/`:
 
@@ -439,7 +517,7 @@ Other targets record longer runs under `runs/`:
 | `make codemap` | cutoff over every coarse code at fine 0, 15 and 31, and every fine code at coarse 0, 21, 42 and 63, both loads, tt (about 7 min on 7 cores) | `runs/codemap/` |
 | `make settings` | the three settings from the code map | `benches/settings.spice` |
 | `make fine-range` | every fine code at coarse 21 at ss_cold and ff_hot | `runs/codemap/` |
-| `make corners` | every bench at ss_cold, ss_hot and ff_hot | `runs/corners/` |
+| `make corners` | every bench at ss_cold, ss_hot and ff_hot, one corner after another (about 47 min on 3 cores) | `runs/corners/` |
 | `make crossings` | chosen benches, a headroom bench and the fine range at the four crossings (about 11 min on 6 cores) | `runs/crossings/` |
 | `make thd-reference` | the thd bench with 0.01 Vpp steps and longer records, tt (about 12 min on 1 core) | `runs/thd/` |
 | `make degeneration-models` | one degeneration piece under res_high_po and res_high_po_0p35, in the kit's ngspice library and in the combined model set that `signoff` uses, tt | `runs/degeneration/` |
@@ -449,8 +527,12 @@ Other targets record longer runs under `runs/`:
 | `make model-record` | the model bench and model_budget at the four locked corners, with each corner's card and full code map from the model | `runs/model/` |
 | `make tune TARGET=HZ CORNER=tt` | the code triple for a target cutoff from a corner's recorded card | printed |
 | `make tune-record` | the tuning routine at the four corners for 13 targets and two out of range | `runs/tune/` |
+| `make tune-compare` | the tuning routine's earlier rule and its middle rule on the model's code maps, with the transistors' errors from the model bench records before and after the change | `runs/tune/rules.txt` |
 | `make spectra` | THD against amplitude and the rectified lock-in case through the model, four corners, three settings | `runs/spectra/` |
 | `make system` | supply rejection, step settling and the DC error over the input range on the transistors, four corners (about 9 min on 2 cores) | `runs/system/` |
+| `make spread` | each setting's cutoff at 1.7 and 1.9 V and at 0 and 70 C, and the 1 Hz setting from 0 to 70 C at three supplies, four corners (18 min on 2 cores) | `runs/spread/` |
+| `make held-law` | the OTA's kept share at 0, 27 and 70 C and the spread bench with the coarse string hung from vdd on ideal feeds, tt, a diagnostic (about 20 min on 2 cores) | `runs/held/` |
+| `make first-newton` | the reach and power benches without `noopiter`, four corners | `runs/first_newton/` |
 | `make figures-record` | the gain, noise and offset benches at tt for the datasheet's curves (about 6.5 min on 2 cores) | `runs/figures/` |
 | `make figures` | the datasheet's curves from the records | `doc/*.png` |
 | `make datasheet` | the datasheet's tables from the records | `doc/datasheet.md` |
