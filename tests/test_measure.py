@@ -585,6 +585,20 @@ def thd_bench_folder(path, amplitudes, settle=1, analysed=2, crossing=0.7321, or
     return path
 
 
+def garble(path, index, old, new):
+    """Replace the first `old` in one line of a record."""
+    lines = path.read_text().splitlines()
+    lines[index] = lines[index].replace(old, new, 1)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def assert_rejected(result, message, figure):
+    print("rejected:", result.stderr.strip().splitlines()[-1:])
+    assert result.returncode != 0
+    assert figure not in result.stdout
+    assert message in result.stderr
+
+
 def run_post(folder, bench="thd", temperature=None):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     environment.pop("SIGNOFF_TEMP", None)
@@ -758,15 +772,8 @@ def test_post_step_rejects(tmp_path, case, message):
     elif case == "missing edge":
         (folder / "step_1khz_edge.txt").unlink()
     elif case == "garbled":
-        path = folder / "step_1hz.txt"
-        lines = path.read_text().splitlines()
-        lines[2000] = lines[2000].replace("e-", "x-", 1)
-        path.write_text("\n".join(lines) + "\n")
-    result = run_post(folder, "step")
-    print("rejected:", result.stderr.strip().splitlines()[-1:])
-    assert result.returncode != 0
-    assert " = " not in result.stdout
-    assert message in result.stderr
+        garble(folder / "step_1hz.txt", 2000, "e-", "x-")
+    assert_rejected(run_post(folder, "step"), message, " = ")
 
 
 def test_post_psrr_reads_dc_50hz_and_1khz(tmp_path):
@@ -844,15 +851,8 @@ def test_post_spread_rejects(tmp_path, case, message):
     elif case == "missing record":
         (folder / "spread_1khz_70c.txt").unlink()
     elif case == "garbled":
-        path = folder / "spread_1hz_nominal.txt"
-        lines = path.read_text().splitlines()
-        lines[40] = lines[40].replace("e", "x", 1)
-        path.write_text("\n".join(lines) + "\n")
-    result = run_post(folder, "spread")
-    print("rejected:", result.stderr.strip().splitlines()[-1:])
-    assert result.returncode != 0
-    assert "spread_vdd_pct" not in result.stdout
-    assert message in result.stderr
+        garble(folder / "spread_1hz_nominal.txt", 40, "e", "x")
+    assert_rejected(run_post(folder, "spread"), message, "spread_vdd_pct")
 
 
 def test_post_spread_temperature_reads_every_point(tmp_path):

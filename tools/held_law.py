@@ -375,6 +375,21 @@ def code_header(codes, ends, width=11):
     return "".join(f"{f'{code} {celsius:g} C':>{width}}" for code in codes for celsius in ends)
 
 
+def dense_window(record, span):
+    """The dense sweep's Vgc and G inside a span of Vgc."""
+    grid = np.array(record["dense"]["vgc"])
+    inside = (grid >= span[0]) & (grid <= span[1])
+    return grid[inside], np.array(record["dense"]["g"])[inside]
+
+
+def term_rows(terms, names):
+    """Rows of fitted terms by temperature, then share_slope times UT."""
+    rows = [f"{name:<34}" + "".join(f"{terms[celsius][name]:>14.6g}" for celsius in terms) for name in names]
+    rows.append(f"{'slope * UT (mV)':<34}" + "".join(
+        f"{1e3 * terms[celsius]['share_slope'] * fit.thermal_voltage(celsius):>14.4f}" for celsius in terms))
+    return rows
+
+
 def law_table(records):
     """Every figure of the share record, as lines and a summary."""
     free = {float(celsius): record["coefficients"] for celsius, record in records.items()}
@@ -389,20 +404,15 @@ def law_table(records):
 
     # Free fits
     lines += ["Share terms at tt, 1.8 V, from the model bench's cutoff runs and fit (OTA core extracted)", "", heading]
-    for name in SHARE_NAMES:
-        lines.append(f"{name:<34}" + "".join(f"{free[celsius][name]:>14.6g}" for celsius in free))
-    lines.append(f"{'slope * UT (mV)':<34}" + "".join(
-        f"{1e3 * free[celsius]['share_slope'] * fit.thermal_voltage(celsius):>14.4f}" for celsius in free))
+    lines += term_rows(free, SHARE_NAMES)
     lines.append(f"{'fit residual, worst (%)':<34}" + "".join(
         f"{100 * records[int(celsius)]['residuals']['transconductance_residual']:>14.3f}" for celsius in free))
     span = (min(every.values()) - HELD_MARGIN_V, max(every.values()) + HELD_MARGIN_V)
     row = f"{'dense sweep against this fit (%)':<34}"
     for celsius in free:
-        record = records[int(celsius)]
-        grid = np.array(record["dense"]["vgc"])
-        inside = (grid >= span[0]) & (grid <= span[1])
-        model = free[celsius]["gm0"] * share_factor(free[celsius], grid[inside], celsius)
-        error = 100 * (model / np.array(record["dense"]["g"])[inside] - 1)
+        grid, measured = dense_window(records[int(celsius)], span)
+        model = free[celsius]["gm0"] * share_factor(free[celsius], grid, celsius)
+        error = 100 * (model / measured - 1)
         row += f"{error[np.argmax(np.abs(error))]:>+14.2f}"
     lines.append(row)
     lines.append(f"{'coarse DAC common level (V)':<34}" + "".join(
@@ -415,16 +425,10 @@ def law_table(records):
     # Fits with the squeeze held
     fits, residuals = {}, {}
     for celsius in free:
-        record = records[int(celsius)]
-        grid = np.array(record["dense"]["vgc"])
-        inside = (grid >= span[0]) & (grid <= span[1])
-        fits[celsius], residuals[celsius] = held_squeeze_fit(grid[inside], np.array(record["dense"]["g"])[inside],
-                                                             celsius, free[REFERENCE_CELSIUS])
+        grid, measured = dense_window(records[int(celsius)], span)
+        fits[celsius], residuals[celsius] = held_squeeze_fit(grid, measured, celsius, free[REFERENCE_CELSIUS])
     lines.append(heading.replace("term      ", "squeeze held"))
-    for name in HELD_NAMES:
-        lines.append(f"{name:<34}" + "".join(f"{fits[celsius][name]:>14.6g}" for celsius in fits))
-    lines.append(f"{'slope * UT (mV)':<34}" + "".join(
-        f"{1e3 * fits[celsius]['share_slope'] * fit.thermal_voltage(celsius):>14.4f}" for celsius in fits))
+    lines += term_rows(fits, HELD_NAMES)
     lines.append(f"{'fit residual, worst (%)':<34}" + "".join(
         f"{100 * (math.exp(residuals[celsius]) - 1):>14.3f}" for celsius in fits))
     lines.append("")
