@@ -11,7 +11,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 export OPENBLAS_NUM_THREADS = 1
 
-.PHONY: all test build pytest signoff gmid dacs gds model model-record tune tune-record spectra system figures-record figures datasheet layout-picture layout-record codemap settings fine-range corners crossings dc-sweep thd-reference noise-replica degeneration-models spread first-newton held-law tune-compare clean
+.PHONY: all test build pytest signoff gmid dacs gds model model-record tune tune-record spectra system figures-record figures datasheet layout-picture layout-record codemap settings fine-range corners crossings dc-sweep thd-reference noise-replica degeneration-models spread first-newton held-law tune-compare headroom-range plain-string string-mismatch clean
 
 # Everything that the configurations load, then the typical benches and their results table
 all: build
@@ -76,7 +76,15 @@ system: gds model
 spread: gds model
 	$(PYTHON) tools/system.py --runs spread --workers $(WORKERS)
 
-# Share against Vgc at 0, 27 and 70 C and the spread bench with held coarse strings at tt, recorded in runs/held (diagnostics with ideal feeds, outside CI)
+# The spread bench at tt with the string's resistors plain, carrying the kit body's tc1 and tc2, recorded in runs/spread/plain_tempco_tt.txt
+plain-string: gds model
+	$(PYTHON) tools/plain_string.py
+
+# The coarse DAC and its string bias with the kit's mismatch models, 30 samples at tt, recorded in runs/spread/string_mismatch_tt.txt
+string-mismatch:
+	$(PYTHON) tools/string_mismatch.py --workers $(WORKERS)
+
+# Share against Vgc at 0, 27 and 70 C and the spread bench with held coarse strings at tt, recorded in runs/held (diagnostics with ideal feeds, outside CI; they need the tree of commit 3e32df7, where the string ran from vdd to vss)
 held-law: gds model
 	$(PYTHON) tools/held_law.py run --laws flat,ptat,pivot --workers 2
 
@@ -131,6 +139,10 @@ corners: gds model
 # Chosen benches and the fine range at the crossings of the specification's ranges
 crossings: gds model
 	$(PYTHON) tools/crossings.py --workers $(WORKERS)
+
+# The headroom bench at each process, both supply ends and both temperature ends, recorded in runs/crossings/headroom_range.txt
+headroom-range: gds model
+	$(PYTHON) tools/headroom_range.py --workers $(WORKERS)
 
 dc-sweep:
 	$(PYTHON) tools/dc_sweep.py --workers $(WORKERS)

@@ -125,18 +125,25 @@ def dac_run(header, netlist, folder, name, cells, bits, probes, vdd, string):
 
 
 def coarse_dac(header, netlist, folder, vdd):
-    """vkeep, vdump and vcasp at every coarse code, and the string's supply current."""
-    table = dac_run(header, netlist, folder, "coarse_dac",
-                    ["Xdac vdd 0 b0 b1 b2 b3 b4 b5 vkeep vdump vcasp artle_coarse_dac"], 6,
-                    ["v(vkeep)", "v(vdump)", "v(vcasp)", "i(Vsupply)"], vdd, string=True)
+    """vkeep, vdump and vcasp at every coarse code, and the supply current of the string and its bias."""
+    cells = ["Xreference vdd 0 ibias artle_reference",
+             "Xbias vdd 0 ibias vt1 vbn vcasp artle_bias",
+             "* The fine string at code 31 loads vt1 as in the filter; the string's cascodes sit on vt1",
+             "Xfine vdd 0 vdd vdd vdd vdd vdd vt1 vt2 vbn artle_fine_dac",
+             "* The string and its bias draw their supply through a meter",
+             "Vstring vdd string_supply 0",
+             "Xstring string_supply 0 ibias vt1 vsink vsource artle_string_bias",
+             "Xdac string_supply 0 b0 b1 b2 b3 b4 b5 vkeep vdump ibias vt1 vsink vsource artle_coarse_dac"]
+    table = dac_run(header, netlist, folder, "coarse_dac", cells, 6,
+                    ["v(vkeep)", "v(vdump)", "v(vcasp)", "i(Vstring)"], vdd, string=True)
     return {"keep_v": table[:, 0], "dump_v": table[:, 1], "casp_v": float(np.mean(table[:, 2])),
-            "supply_a": float(-np.mean(table[:, 3]))}
+            "supply_a": float(np.mean(table[:, 3])), "vdd_v": float(vdd)}
 
 
 def fine_dac(header, netlist, folder, vdd):
     """vt1 and vt2 at every fine code, with the bias block that feeds the string."""
     cells = ["Xreference vdd 0 ibias artle_reference",
-             "Xbias vdd 0 ibias vt1 vbn artle_bias",
+             "Xbias vdd 0 ibias vt1 vbn vcasp artle_bias",
              "Xdac vdd 0 b0 b1 b2 b3 b4 vt1 vt2 vbn artle_fine_dac"]
     table = dac_run(header, netlist, folder, "fine_dac", cells, 5, ["v(vt1)", "v(vt2)", "v(ibias)"], vdd,
                     string=False)
@@ -180,7 +187,8 @@ def ota_lines(header, netlist, title, drive=DIFFERENTIAL_DRIVE):
     return [deck_head(title, header, netlist),
             "Vsupply vdd 0 {vdd}",
             "Xreference vdd 0 ibias artle_reference",
-            "Xbias vdd 0 ibias vt1 vbn artle_bias",
+            "* The bias block's vcasp driver loads a net of its own; the bench source sets vcasp",
+            "Xbias vdd 0 ibias vt1 vbn vcasp_driver artle_bias",
             "* Fine string at code 31, its own vt2 left on a net of its own",
             "Xfine vdd 0 vdd vdd vdd vdd vdd vt1 vt2_string vbn artle_fine_dac",
             "Vkeep vkeep 0 0",

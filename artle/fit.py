@@ -81,7 +81,10 @@ def fit_dacs(coarse, fine):
     fine_residual = float(np.abs(scale * offsets - below).max())
     if fine_residual > DAC_RESIDUAL_V:
         raise FitError(f"vt2 is {fine_residual * 1e6:.1f} uV off the scaled design offsets")
-    return ({"keep_top": keep_top, "keep_step": -keep_step, "dump_bottom": dump_bottom, "dump_step": dump_step,
+    # The string hangs from vdd, so the cards give each output's drop below vdd at code 0
+    vdd = coarse["vdd_v"]
+    return ({"keep_drop": vdd - keep_top, "keep_step": -keep_step, "dump_drop": vdd - dump_bottom,
+             "dump_step": dump_step,
              "vt1": vt1, "fine_scale": scale},
             {"keep_residual_v": keep_residual, "dump_residual_v": dump_residual, "fine_residual_v": fine_residual})
 
@@ -195,7 +198,7 @@ def low_frequency_vector(coefficients):
 def kept_and_ratio(coefficients, vgc, below, ut):
     """Kept current relative to the top code at fine 31, and the mirrors' current ratio."""
     p = low_frequency_vector(coefficients)
-    top_vgc = (coefficients["keep_top"] - coefficients["dump_bottom"]
+    top_vgc = (coefficients["dump_drop"] - coefficients["keep_drop"]
                - (blocks.COARSE_CODES - 1) * (coefficients["keep_step"] + coefficients["dump_step"])) / 2
     log_a = log_copy_effective(p, vgc, below, ut)
     ratio = np.exp(0.5 * log_a)

@@ -13,7 +13,7 @@ CORNER_KEYS = {"name", "process", "vdd", "temp", "res", "cap"}
 PROCESSES = {"tt", "ss", "ff", "sf", "fs"}
 PASSIVES = {"typ": ("nom", "typical"), "low": ("low", "low"), "high": ("high", "high")}
 
-CELLS = ["artle_ota", "artle_bias", "artle_coarse_dac", "artle_fine_dac", "artle_cap_bank", "artle"]
+CELLS = ["artle_ota", "artle_bias", "artle_string_bias", "artle_coarse_dac", "artle_fine_dac", "artle_cap_bank", "artle"]
 
 
 class SimulationError(RuntimeError):

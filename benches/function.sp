@@ -5,7 +5,10 @@
 * Integrate with gear, because trapezoidal steps stall just after the supply ramp at ss_cold
 * abstol is 10 fA, not 1 fA: with 1 fA the power-up of the extracted core stalled at 12.7 ms
 * at ss, 1.7 V, 0 C with fast passives, and the smallest current that matters is 25 pA
-.option gmin=1e-15 abstol=1e-14 reltol=1e-4 method=gear
+* rshunt puts 1e15 ohm from every node to ground, under 1 fA at these levels: without it, the
+* steps of 2 ms after the ramp left the coarse string's replica at a false point at tt (keep0
+* above vdd), and the run went on from there
+.option gmin=1e-15 abstol=1e-14 reltol=1e-4 method=gear rshunt=1e15
 
 * Supply ramp, rippled source and filter at the 1 Hz setting
 Vsupply vdd 0 dc {vdd} pwl(0 0 1m {vdd})

@@ -29,7 +29,16 @@ PSRR_FLAT_DB = 0.1
 STEP_TOLERANCES = {"1pct": 0.01, "0p1pct": 0.001}
 STEP_INPUT_V = 0.1
 STEP_GAIN_TOLERANCE = 0.1
+# Start-up: ramp ends, the time that the loop may take to settle after each, and the band
+STARTUP_RAMPS = {"10us": 10e-6, "10ms": 10e-3}
+STARTUP_SETTLE_S = 400e-6
+STARTUP_TOLERANCE = 0.05
+STARTUP_MIN_POINTS = 100
+# A point on a window's edge belongs to it, though ngspice's time grid misses the edge by rounding
+STARTUP_EDGE = 1e-9
+STARTUP_SUPPLY_TOLERANCE = 1e-6
 OTA = "xfilter.xcore.xota."
+CORE = "xfilter.xcore."
 # Branch, upper node, lower node and the least voltage it needs in thermal voltages. The NMOS
 # output stacks (xol, xor) are left out, because the fine code pushes them into triode on purpose.
 HEADROOM_BRANCHES = [
@@ -175,6 +184,21 @@ def headroom():
             if worst is None or margin[index] < worst[0]:
                 worst = (float(margin[index]), group, upper, lower, setting, float(columns["vin"][index]))
 
+    # Steering gates' centre below vdd, and the keep cascode gate
+    centre = []
+    cascode = []
+    for setting in HEADROOM_SETTINGS:
+        columns = named_columns(f"headroom_{setting}.txt")
+        for node in ("vdd", CORE + "vkeep", CORE + "vdump", CORE + "vcasp"):
+            if node not in columns:
+                raise measure.MeasurementError(f"headroom_{setting}.txt has no v({node})")
+        centre.extend(columns["vdd"] - (columns[CORE + "vkeep"] + columns[CORE + "vdump"]) / 2)
+        cascode.extend(columns[CORE + "vcasp"])
+    say("vdd_minus_vc_min_mv", 1000 * min(centre))
+    say("vdd_minus_vc_max_mv", 1000 * max(centre))
+    say("vcasp_min_mv", 1000 * min(cascode))
+    say("vcasp_max_mv", 1000 * max(cascode))
+
     # Print each group's least margin, then the worst branch
     for group, margin in margins.items():
         say(f"margin_{group}_mv", 1000 * margin)
@@ -246,9 +270,15 @@ def thd():
 
 def power():
     figures = {}
+    strings = {}
     for run in range(POWER_RUNS):
         say(f"fc_{run}_hz", cutoff(f"power_ac_{run}.txt"))
         figures[f"run {run}"] = number(f"power_{run}.txt")
+        strings[f"run {run}"] = number(f"power_string_{run}.txt")
+    for name, value in strings.items():
+        if value <= 0:
+            raise measure.MeasurementError(f"{name}: coarse string current {value:g} nA is not positive")
+    say("string_na", measure.worst(strings, "max")[1])
     for name, value in figures.items():
         if value <= 0:
             raise measure.MeasurementError(f"{name}: supply power {value:g} uW is not positive")
@@ -372,10 +402,74 @@ def spread_temperature():
             say(f"fc_1hz_{condition.replace('.', 'p')}_hz", cutoff(f"spread_{condition}.txt"))
 
 
+def startup_record(label, ramp):
+    """Time and loop voltage of one ramp's record, after checking that its supply ramp ends at `ramp`."""
+    name = f"startup_{label}.txt"
+    table = measure.read_table(folder() / name, 4)
+    time, supply, loop = table[:, 0], table[:, 1], table[:, 3]
+    if np.any(table[:, 2] != time):
+        raise measure.MeasurementError(f"{name}: the two time columns differ")
+    if np.any(np.diff(time) <= 0):
+        raise measure.MeasurementError(f"{name}: time is not strictly increasing")
+
+    # Supply at its top from the first point at or after the ramp's end, and below it before
+    top = supply[-1]
+    if top <= 0:
+        raise measure.MeasurementError(f"{name}: supply ends at {top:g} V")
+    ended = time >= ramp * (1 - STARTUP_EDGE)
+    if not ended.any():
+        raise measure.MeasurementError(f"{name}: record ends at {time[-1]:g} s, before the {ramp:g} s ramp")
+    at_top = np.abs(supply / top - 1) <= STARTUP_SUPPLY_TOLERANCE
+    if not np.all(at_top[ended]) or np.any(at_top[~ended]):
+        first = time[np.flatnonzero(at_top)[0]]
+        raise measure.MeasurementError(f"{name}: supply reaches {top:g} V at {first:g} s, "
+                                       f"expected at the ramp's end, {ramp:g} s")
+    return name, time, loop
+
+
+def startup():
+    """Points of the loop current outside its band after each supply ramp and the settling time."""
+    final = number("startup_final.txt")
+    if not final > 0:
+        raise measure.MeasurementError(f"startup_final.txt: final v(r1) is {final:g} V, so the loop "
+                                       f"is dead at full supply and there is no final value to judge")
+
+    # Judge every ramp before printing, so that a failed one leaves no figures
+    figures = {}
+    notes = []
+    for label, ramp in STARTUP_RAMPS.items():
+        name, time, loop = startup_record(label, ramp)
+        outside = np.abs(loop / final - 1) > STARTUP_TOLERANCE
+
+        # Count the points outside the band after the settling window
+        judged = time >= (ramp + STARTUP_SETTLE_S) * (1 - STARTUP_EDGE)
+        if judged.sum() < STARTUP_MIN_POINTS:
+            raise measure.MeasurementError(f"{name}: {judged.sum()} points after {ramp + STARTUP_SETTLE_S:g} s, "
+                                           f"at least {STARTUP_MIN_POINTS} are needed")
+        figures[f"judged_points_{label}"] = int(judged.sum())
+        figures[f"late_points_{label}"] = int(np.count_nonzero(outside & judged))
+
+        # Settling, from the ramp's end to the point after the last one outside the band
+        after = np.flatnonzero(time >= ramp * (1 - STARTUP_EDGE))
+        late = after[outside[after]]
+        if late.size == 0:
+            figures[f"settle_{label}_us"] = 0.0
+        elif late[-1] + 1 < time.size:
+            figures[f"settle_{label}_us"] = 1e6 * (time[late[-1] + 1] - ramp)
+        else:
+            notes.append(f"{label} ramp: the loop current is outside the band at the record's end")
+    say("final_mv", 1000 * final)
+    for name, value in figures.items():
+        say(name, value)
+    say("late_points", max(figures[f"late_points_{label}"] for label in STARTUP_RAMPS))
+    for note in notes:
+        print(note)
+
+
 BENCHES = {"headroom": headroom, "reach": reach, "gain": gain, "offset": offset, "noise": noise, "thd": thd,
            "power": power, "function": function, "rectified": rectified, "stability": stability,
            "psrr": psrr, "step": step, "spread": spread,
-           "spread_temperature": spread_temperature}
+           "spread_temperature": spread_temperature, "startup": startup}
 
 
 def main(argv):

@@ -18,6 +18,10 @@ Xfilter vddfilter 0 vin vout ibias c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 sel artle
 set num_threads=1
 set numdgt=15
 
+* String current: the replica feeds the keep half and the gap source the dump half
+save all @m.xfilter.xcore.xcoarse.xreplica_steering.msky130_fd_pr__pfet_01v8[id]
++ @m.xfilter.xcore.xcoarse.xgap_source.msky130_fd_pr__pfet_01v8[id]
+
 * Extreme codes on both loads
 foreach code 0 1 2 3
   if $code = 0
@@ -38,6 +42,9 @@ foreach code 0 1 2 3
   end
   reset
   op
+  let string = 1e9*(@m.xfilter.xcore.xcoarse.xreplica_steering.msky130_fd_pr__pfet_01v8[id]
++ + @m.xfilter.xcore.xcoarse.xgap_source.msky130_fd_pr__pfet_01v8[id])
+  echo "$&string" > power_string_{$code}.txt
   ac dec 20 10m 10meg
   wrdata power_ac_{$code}.txt vm(vout)
   tran 10u 2m

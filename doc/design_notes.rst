@@ -299,9 +299,9 @@ row saw that a code chosen at 1.8 V and 27 C gives another filter at 1.7 V. The 
 0.565 Hz at 1.7, 1.8 and 1.9 V at tt, and at 0.744 and 1.60 Hz at 0 and 70 C. Each tap step
 and the string's common level scale with vdd, and the kept share is exponential in Vgc, so
 5.6 % of supply becomes +73 / −42 % of cutoff. The fix hangs the string from vdd under a
-replica of the PMOS mirror and steering devices and feeds its bottom from a current V / Rb,
-Rb of the string's own type. It is not built yet, and the spread rows stand in
-``signoff/pending`` with these figures.
+replica of the PMOS mirror and steering devices and feeds it from currents that are
+transistor voltages over resistors of the string's own type (The temperature law in
+transistors, below).
 
 A user's deck that overflows on its first Newton step
 -----------------------------------------------------
@@ -312,8 +312,9 @@ core, above). With the option taken out again, the power bench printed "Error: 2
 of range for ^" at tt, and the reach bench, which first showed it at ss_cold, now passes at
 the four locked corners without it (``make first-newton``, ``runs/first_newton/summary.txt``).
 Which run overflows changes with the netlist and the deck, and a user's own deck cannot be
-checked here, so the datasheet and the README tell you to set the option in your deck while
-the coarse string is res_xhigh_po.
+checked here. With the string held from vdd, the same runs print no overflow at any of the
+four corners, so the datasheet and the README no longer ask for the option, and tell you to
+set it if your own deck shows the error.
 
 Temperature law of the coarse step
 ----------------------------------
@@ -359,10 +360,126 @@ A flat step leaves the temperature spread where it is, and a PTAT step alone dri
 setting to +102 % at 0 C and −56 % at 70 C. The step chosen for the new string moves by 0.58
 of a PTAT step about Vgc = 64 mV (near code 39), which is a 0.58-PTAT step plus a Vgc offset
 of −0.124 mV/K from 27 C. It holds the three settings within +6.9 / +3.7 %, +7.2 / −4.2 % and
-+3.3 / −3.0 % at 0 / 70 C. These runs are at tt with ideal feeds, so the law still has to be
-built in transistors and checked at the other corners.
++3.3 / −3.0 % at 0 / 70 C. These runs are at tt with ideal feeds; the next note builds the
+law in transistors and checks it at every corner.
 
 The model bench's free share fit is no guide to this drift. From one temperature to the next
 it trades gm0 against the squeeze terms (gm0 is 52 uS at 27 C and 124 uS at 70 C), so its
 share_v0 (−33, −53 and −119 mV at 0, 27 and 70 C) moves for that reason too. The share_v0
 of the ss_cold and ss_hot cards come from the same fit.
+
+The temperature law in transistors
+----------------------------------
+
+The pivot law splits into a step that moves by 0.58 of a PTAT step and a constant Vgc of
+64 mV at which the step pivots. A string with one current can only scale every Vgc, so the
+constant needs a second current. ``artle_string_bias`` is a PTAT loop: XN2, eight units of
+XN1, puts n UT ln 8 on the 2.41 Mohm res_xhigh_po XR1, 26.5 nA at tt. The string's bottom
+sink adds to a copy of that current an lvt branch whose gate sits on the loop's svt diode:
+their Vgs difference, about 106 mV and falling 0.28 mV/K, over a 3.6 Mohm resistor of the same
+type gives a current that stays within 1 % from 0 to 70 C. The sum moves by 0.58 of a PTAT
+step. Twice the loop current is sourced at the dump half's top and sunk at the keep half's
+bottom, so the gap between the halves carries that current less the string current, upward,
+and holds the keep half's last tap 10.9 mV below the dump half's at 27 C, falling 0.27 mV/K.
+That is the law's constant written as a PTAT current less a blend current. The flat resistor
+(3.6 Mohm) and the gap (3.0 Mohm) came from a grid over a copy of the bias with ideal
+resistors at tt: the law's Vgc was met within 0.26 mV at codes 0 to 42 at 0 and 70 C, and
+within 0.46 mV at ss_cold and ff_hot.
+
+Four attempts failed on the way:
+
+- Without cascodes the loop current moved 1.5 % from 1.7 to 1.9 V, because XP1 and XN2 see
+  the supply on their drains while their partners are diodes. At the 1 Hz setting that is
+  about 15 % of cutoff. Both mirrors now sit under cascodes, and the loop current moves by
+  0.06 %; Vgc at coarse 6 moves by −0.06 and +0.03 mV over the supply.
+- Cascode gates made inside the loop, a PMOS diode fed by a copy of XN1 and the start-up
+  pulling it down, latched in a second state: the mirror's gate at 40 mV, its devices in
+  triode and the current set by the cascodes alone. The cascode gates now come from ibias (the
+  PMOS side) and vt1 (the NMOS side), which hold whether the loop runs or not.
+- Mirror copies scaled by width (6.548 um against 4 um) gave 1.78 times the loop current in
+  place of 1.64, because the kit fits its models in width bins. Every ratio is now a count of
+  equal units.
+- A 0.42 um wide, 20 um long PMOS pull-up for the start-up stopped the ss run with "Pclm is
+  not positive" in the kit's model check. The pull-up is three 1 um wide units in series.
+
+The replica above the string began as the mirror unit at its density in the core, 2 um wide,
+with the steering device at its density below it. It held vdd − Vc at 1.185 V at tt and 27 C,
+50 mV above the 1.13 V that the steering and keep devices were designed around at 1.7 V.
+Twice that width holds 1.141 V, and 1.178 and 1.082 V at 0 and 70 C, following the
+steering device's Vsg.
+
+The coarse DAC's block run for the model took vt1 from the bias block without the fine string
+that loads it in the filter. vt1 sat at 0.811 V in place of 0.748 V. The string's cascodes
+sit on vt1, so the run's taps were 1.4 % wider apart than the filter's. The block run now
+loads vt1 with the fine string at code 31, as the OTA's block runs do.
+
+vcasp comes from its own driver
+-------------------------------
+
+On the vdd-hung string vcasp can no longer be a tap. Its window was found by sweeping an
+ideal vcasp through the whole filter: at 1.7 V the floor (the keep cascode at the lowest code
+with vout at 0.6 V) rises 1.9 mV/K, the ceiling (the steering device at code 63) falls
+0.5 mV/K, and the window is narrowest at 1.7 V and 70 C, about 0.18 to 0.25 V. A PMOS
+replica of the keep cascode on two NMOS diodes spread vcasp from 0.173 to 0.247 V over
+process at 70 C and left the keep margin at 67.7 mV at ff, 1.7 V, 70 C. The driver is an
+NMOS follower from vt1 on a quarter of the 50 nA unit: both voltages are NMOS, so process
+cancels, and vcasp stays within 0.187 to 0.223 V over the operating range for 13.6 nA.
+
+A loop that rings after a fast supply ramp
+------------------------------------------
+
+After a 10 us supply ramp the string bias waits about 150 us for the reference to pull ibias
+down, because its start-up pull-up and its PMOS cascodes take their gates from ibias. It then
+overshoots by 39 to 73 %, falls to zero for a few microseconds and rises again, and is within
+5 % of its final current 165 to 204 us after the ramp at the four corners (start-up bench).
+After a 10 ms ramp it is within 5 % from a supply of about 1.1 V on. The cause of the single
+ring was not isolated; the start-up bench judges 600 us after a 400 us allowance and counts
+no point outside 5 % at any corner.
+
+A code's cutoff from one chip to the next
+-----------------------------------------
+
+The string that ran from vdd to vss made every tap a resistor ratio of the supply, so
+mismatch moved a code's Vgc only through the resistors. The held string makes every tap a
+transistor voltage times a resistor ratio, and mismatch reaches it through the loop's pair,
+the lvt branch, the mirrors and the copies of the gap current. With the kit's mismatch models
+(30 samples at tt, ``make string-mismatch``, ``runs/spread/string_mismatch_tt.txt``),
+Vgc at the 1 Hz setting's coarse code spreads by 5.8 mV sigma, 2.0 coarse codes, and by
+3.7 and 3.2 mV at the 50 Hz and 1 kHz settings. Most of it comes from the keep half (8.0 mV
+sigma over its 63 taps), whose current is the string current plus the gap sink's less the gap
+source's: a 1 % mismatch of those two 54 nA copies moves the keep half by 1 %. The law asks
+for a gap current close to the string current, so the gap's two copies cannot be made small.
+No row of the specification judges this spread, and the datasheet tells you to calibrate a
+code on your chip; the fine range of 2.6 times covers about 4 coarse codes. Larger pairs
+and copies, or one floating gap source in place of a source and a sink, would reduce it and
+have not been tried.
+
+A power-up that stalled at a false point
+----------------------------------------
+
+The function bench powers the filter up from every node at zero and integrates 4 s with gear
+steps of up to 2 ms. With the held string it read −337 mV of DC error at tt while the
+operating point, the start-up bench and the other corners were clean. The probe of the run
+showed the string bias and the taps settled by 1 ms, then at 2.6 ms the replica's node keep0
+rising above vdd within one step, the steering gates following, and vout stalling near
+0.08 V. Run with 10 us steps, the same power-up held keep0 at 0.835 V. With steps of 1 ms and
+0.5 ms it failed the same way, and a 1 pF capacitor across the keep half moved the failure to
+a "timestep too small" stop in the dump tree at tt and ss_cold. The tree's unselected
+branches leave nodes that only junctions hold, and the replica's gate sits at the bottom of
+the 3.6 Mohm keep half, so a long step has little to anchor those nodes. The bench now sets
+``rshunt=1e15``, a 1e15 ohm path from every node to ground that carries under 1 fA, and reads
+−0.11, −0.10, −0.75 and −0.89 mV at tt, ss_cold, ss_hot and ff_hot, against −0.09, −0.09,
+−0.42 and −0.75 mV on the string that ran from vdd to vss. The cutoff of the run moved by
+0.006 % at tt with the option.
+
+Offset sigma after the held string
+----------------------------------
+
+The offset bench (30 mismatch samples, tt) gave 2.03 and 2.01 mV at the 1 Hz and 1 kHz
+settings on the string that ran from vdd to vss, and gives 2.48 and 2.52 mV with the held
+string (``make``, ``runs/typical/results_tt.csv``), within the specification's 3 mV. Three
+things changed together: the steering gates' centre moved from 0.60 to 0.66 V at 1.8 V,
+vcasp from 0.30 to 0.20 V, and the settings by one coarse code. The vkeep, vdump and vcasp
+lines are shared by both halves of the OTA, so the string's own mismatch should not reach the
+offset; which of the three raised it was not isolated. The stretch row of 1.5 mV was missed
+before and stays missed.

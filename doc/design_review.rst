@@ -37,9 +37,9 @@ Findings
        in ``runs/codemap/fine_range_ss_cold.txt`` and ``fine_range_ff_hot.txt``. The gain
        and function benches run at ss_cold with the typical settings in CI. ``make
        crossings`` (``runs/crossings/summary.txt``) maps the range at the four crossings:
-       1.88 times at ff, 1.7 V, 70 C with fast passives, the least, and 3.55 times at
-       ss_cold, the most, with no step above 4.7 % and none out of order. Its headroom bench
-       prints the NMOS input bottoms at least 120 mV above 4 UT at every crossing and the
+       1.89 times at ff, 1.7 V, 70 C with fast passives, the least, and 3.57 times at
+       ss_cold, the most, with no step above 4.8 % and none out of order. Its headroom bench
+       prints the NMOS input bottoms at least 115 mV above 4 UT at every crossing and the
        bias replica at least 120 mV.
    * - R2
      - high
@@ -59,13 +59,14 @@ Findings
        offset sigma.
      - The sink mirror is four 3.2/16 um devices in series (W/L 0.05, 205 um²) under a
        stacked-diode cascode. Benches at the 1 Hz setting set gmin and abstol to 1e-15.
-     - The function bench prints the sink diode's Vds at every corner: 95 mV at ff_hot
+     - The function bench prints the sink diode's Vds at every corner: 94 mV at ff_hot
        (3.2 UT at 70 C), 77 mV at ss_cold. The offset bench runs both settings with 30
        samples. The headroom bench of ``make crossings`` keeps the sink diode and output
-       above 3 UT at every crossing, by 3.1 mV at least (ss_cold) and 5.3 mV at ff, 1.7 V,
-       70 C. It also finds the sink output cascode below 4 UT at the highest code with vout
-       at 0.2 V, by up to 67 mV; the design notes give why it stays, and
-       ``signoff/pending`` lists it.
+       above 3 UT at the two ss crossings, by 2.9 mV at least, and finds them 0.49 and
+       1.15 mV below at the two ff crossings at 70 C, least over its five codes;
+       ``signoff/pending`` lists that. It also finds the sink output cascode below 4 UT at the
+       highest code with vout at 0.2 V, by up to 68 mV; the design notes give why it stays,
+       and ``signoff/pending`` lists it.
    * - R4
      - medium
      - With the output cascode in triode the cutoff follows the incremental copy factor,
@@ -76,7 +77,7 @@ Findings
        current ratios.
      - The model bench at the four locked corners (``runs/model/bench_CORNER.txt``): its
        triples hold fine codes 0, 16 and 31 at 50 pF and 0, 8, 16, 24 and 31 at 5 pF, and the model is within
-       3.1 % of the transistors over them. The mirrors' DC current ratio enters the model
+       3.4 % of the transistors over them. The mirrors' DC current ratio enters the model
        only as the square root of the fitted copy factor, to scale the PMOS mirror pole.
    * - R5
      - medium
@@ -217,8 +218,8 @@ Findings
      - The model bench of ``signoff run signoff/artle.toml`` at the four locked corners,
        whose 35 triples hold coarse 58, 60, 62 and 63 at fine 31 and coarse 63 at fine 0,
        8, 16 and 24, all at 5 pF. ``make model-record`` (``runs/model/bench_CORNER.txt``):
-       at those codes the model is within 2.2 % at every corner (−2.16 % at ff_hot, coarse
-       63, fine 16), and within 3.1 % over all triples. ``tests/test_model.py`` checks the
+       at those codes the model is within 2.8 % at every corner (−2.73 % at ff_hot, coarse
+       63, fine 16), and within 3.4 % over all triples. ``tests/test_model.py`` checks the
        compiled model against the closed-form cutoff of a loop with one pole.
    * - R16
      - medium
@@ -261,17 +262,21 @@ Findings
        common level scale with the supply, and the kept share is exponential in Vgc. A code
        chosen at 1.8 V gives another cutoff at 1.7 or 1.9 V. No row of the specification
        sees it, because each corner is judged at its own supply.
-     - The string hung from vdd under a replica top element and fed at its bottom by a
-       current V / Rb through a resistor of the string's own type, so that each step is
-       V · Rt / Rb, with the temperature law of V taken from R21. Not built yet.
-     - The spread bench (``benches/spread.sp``, ``make spread``, ``runs/spread/summary.txt``)
-       at the process and passives of the four locked corners, on the extracted core, with
-       today's string: the 1 Hz setting moves by +73.0 and −42.5 % at 1.7 and 1.9 V at tt,
-       the 50 Hz setting by +30.2 and −23.8 %, the 1 kHz setting by +21.1 and −18.0 %. The
-       worst deviation over the supply is 73.0 to 73.5 % at the four corners, and over
-       0 to 70 C 62.6 to 63.2 %. The rows spread_vdd (at most 10 %) and spread_temp (at most
-       20 %) and the fault that hangs the string from vdd to vss again come with the fix, and
-       ``signoff/pending`` lists them until then.
+     - The string hangs from vdd under a replica top element. Its currents are a PTAT loop's
+       n UT ln 8 over a res_xhigh_po and an lvt branch's Vgs difference over another, both
+       of the string's type and width, so each step is a transistor voltage times a resistor
+       ratio (``spice/artle_string_bias.spice``, ``tools/make_dacs.py``), with the
+       temperature law of R21.
+     - The spread bench is a bench of the sign-off with the project's rows spread_vdd (at
+       most 10 %) and spread_temp (at most 20 %) at the four locked corners, on the
+       extracted core. ``make spread`` (``runs/spread/summary.txt``): the worst change over
+       the supply is 0.89 % at tt and 0.93 to 0.96 % at the other corners, against 73.0 to
+       73.5 % with the string from vdd to vss. The planted fault
+       ``tests/faults/string_from_supply.patch`` hangs the string from vdd to vss again and
+       fails spread_vdd (112 % at tt in a run of the spread bench on the patched netlist, with the
+       settings of that time); the sign-off runs it at the four corners.
+       ``make plain-string`` (``runs/spread/plain_tempco_tt.txt``) repeats the bench at tt
+       with the string's resistors plain and carrying the kit body's tc1 and tc2.
    * - R21
      - high
      - At fixed steps the 50 Hz and 1 kHz settings move by only −1.0 / +8.0 % and
@@ -279,16 +284,17 @@ Findings
        (share_v0 −33 mV at ss_cold and −89 mV at ss_hot, share_slope 1.20 at both). A step
        that only tracks UT leaves that drift uncancelled, about +35 to +65 % at 0 C and
        −40 to −46 % at 70 C at those settings.
-     - Fit the share against Vgc of the OTA alone at 0, 27 and 70 C, and choose the
-       temperature law of V (flat, PTAT or a blend) from that fit and from the spread bench
-       with an ideal feed.
-     - The share of the OTA alone at 0, 27 and 70 C at tt, and the spread bench at tt with
-       the string hung from vdd and fed by an ideal current (``make held-law``,
-       ``runs/held/share_tt.txt`` and ``runs/held/spread_tt.txt``, outside CI). A flat feed
-       leaves spread_temp_pct at 63.5 %, a PTAT feed raises it to 102.3 %, and a step of
-       0.58 of a PTAT step about Vgc = 64 mV gives 7.2 %, with spread_vdd_pct 1.4 % for each
-       (design notes, Temperature law of the coarse step). Not run yet: the law built in
-       transistors, and the other corners.
+     - The step moves by 0.58 of a PTAT step about Vgc = 64 mV, chosen from the share of the
+       OTA alone at three temperatures. The string current is 0.58 PTAT (the loop's copy)
+       and 0.42 flat (the lvt branch), and the gap between the keep and dump halves carries
+       twice the loop current less the string current, which gives the law's constant (design
+       notes, The temperature law in transistors).
+     - The share runs and the spread bench with ideal feeds (``make held-law``,
+       ``runs/held/``, run on the string from vdd to vss): a flat feed leaves
+       spread_temp_pct at 63.5 %, a PTAT feed raises it to 102.3 %, the chosen law gives
+       7.2 %. Built in transistors, the spread bench gives 7.3 % at tt and 7.8 % at the
+       other corners (``make spread``), against 62.6 to 63.2 % with the string from vdd to
+       vss, and the row spread_temp holds it in CI.
    * - R22
      - medium
      - With a resistor at the top of a string hung from vdd and fed by a PTAT current,
@@ -296,17 +302,23 @@ Findings
        100 mV, which takes 0.2 to 0.3 V from the steering and keep devices against a least
        margin of 73.7 mV today. vcasp, today the vdd/6 tap of the same string, would sit
        out of place on a string hung from vdd.
-     - A replica top element (a PMOS mirror unit and a steering device at the same current
-       density) holding vdd − Vc near 1.13 V at 1.7 V, and a driver of vcasp of its own that
-       keeps the keep devices saturated with vout at 0.6 V. Not built yet.
-     - The headroom bench at 1.7 and 1.9 V and at 0 and 70 C at each process corner,
-       printing vdd − Vc and vcasp, with the least core margin at least 73.7 mV. Not run
-       yet, because it judges the new string.
+     - The top element is a PMOS mirror unit (twice the core's width for its current) over a
+       steering device at the core's density, with its gate at the string's centre, so
+       vdd − Vc follows the PMOS thresholds: 1.141 V at tt and 27 C. vcasp comes from an
+       NMOS follower on vt1 in ``artle_bias`` (design notes, vcasp comes from its own
+       driver).
+     - The headroom bench at 1.7 and 1.9 V and at 0 and 70 C at tt, ss and ff, printing
+       vdd − Vc and vcasp (``make headroom-range``, ``runs/crossings/headroom_range.txt``):
+       the least core margin is 91.0 mV at ff, 1.7 V, 70 C, against 73.7 mV with the string
+       from vdd to vss; vdd − Vc lies between 1.076 and 1.186 V and vcasp between 0.186 and
+       0.223 V.
    * - R23
      - low
      - The power target of 2.5 uW does not add up: without the string's 1 uA, 2.26 uW
        remain at tt, and a current source for the string adds 0.3 to 0.6 uA.
      - Design target 3 uW at tt for the filter with the new string, and 5 uW for the
-       second-order version with the reference cell at the low end of its range.
-     - The power bench at tt, printing the string's current. Not run yet, because the
-       string's current source is not built.
+       second-order version with the reference cell at the low end of its range. The string
+       carries about 50 nA, its gap source about 54 nA, and its bias about 62 nA.
+     - The power bench prints the string's current (replica and gap source): 103.6 nA at
+       tt, with 2.60 uW for the filter at its worst code (``make``,
+       ``runs/typical/results_tt.csv``).

@@ -13,10 +13,10 @@ module artle(vdd, vss, vin, vout, ibias, coarse0, coarse1, coarse2, coarse3, coa
     // Internal nodes: pair output, the mirror poles, and the input noise
     electrical pair, nmirror, pmirror, keep, sink, noise;
 
-    // Coarse DAC, vkeep and vdump against the code
-    parameter real keep_top = 0.775;
+    // Coarse DAC, vkeep and vdump below vdd against the code
+    parameter real keep_drop = 0.969;
     parameter real keep_step = 2.869e-3;
-    parameter real dump_bottom = 0.425;
+    parameter real dump_drop = 1.314;
     parameter real dump_step = 2.869e-3;
 
     // Fine DAC, vt2 below vt1 as the string's design offsets times a scale
@@ -78,7 +78,7 @@ module artle(vdd, vss, vin, vout, ibias, coarse0, coarse1, coarse2, coarse3, coa
     parameter real noise_flicker = 4.5e-11 from [0:inf);
 
     integer coarse, fine, select;
-    real half, ut, vgc, vgc_top, below, s, s_top, log_a, log_a_top, log_g, log_top, g, ratio, kept;
+    real half, ut, vkeep, vdump, vgc, vgc_top, below, s, s_top, log_a, log_a_top, log_g, log_top, g, ratio, kept;
     real vd, level, swing, sink_on, current, gout, cload;
 
     // String design offsets below vt1 (V), code 31 at vt1
@@ -144,8 +144,10 @@ module artle(vdd, vss, vin, vout, ibias, coarse0, coarse1, coarse2, coarse3, coa
 
         // DAC outputs
         ut = $vt;
-        vgc = 0.5 * (keep_top - keep_step * coarse - dump_bottom - dump_step * coarse);
-        vgc_top = 0.5 * (keep_top - keep_step * 63 - dump_bottom - dump_step * 63);
+        vkeep = V(vdd, vss) - keep_drop - keep_step * coarse;
+        vdump = V(vdd, vss) - dump_drop + dump_step * coarse;
+        vgc = 0.5 * (vkeep - vdump);
+        vgc_top = 0.5 * (dump_drop - keep_drop - (keep_step + dump_step) * 63);
         below = fine_scale * fine_offset(fine);
 
         // Transconductance: share, copy and their squeeze

@@ -3,8 +3,9 @@
 + fine0 fine1 fine2 fine3 fine4 csel
 
 * Blocks
-Xbias vdd vss ibias vt1 vbn artle_bias
-Xcoarse vdd vss coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 vkeep vdump vcasp artle_coarse_dac
+Xbias vdd vss ibias vt1 vbn vcasp artle_bias
+Xstring vdd vss ibias vt1 vsink vsource artle_string_bias
+Xcoarse vdd vss coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 vkeep vdump ibias vt1 vsink vsource artle_coarse_dac
 Xfine vdd vss fine0 fine1 fine2 fine3 fine4 vt1 vt2 vbn artle_fine_dac
 Xota vdd vss vin vfb vout ibias vkeep vdump vt1 vt2 vcasp artle_ota
 Xbank vdd vss vout csel artle_cap_bank

@@ -20,7 +20,7 @@ def dac_runs(keep_bow=0.0, fine_scale=1.014):
     keep = 0.775 - 2.8687e-3 * codes + keep_bow * (codes / 63.0) * (1 - codes / 63.0)
     dump = 0.425 + 2.8690e-3 * codes
     vt1 = 0.7476
-    coarse = {"keep_v": keep, "dump_v": dump, "casp_v": 0.3, "supply_a": 1e-6}
+    coarse = {"keep_v": keep, "dump_v": dump, "casp_v": 0.3, "supply_a": 1e-6, "vdd_v": 1.8}
     fine = {"vt1_v": np.full(blocks.FINE_CODES, vt1), "vt2_v": vt1 - fine_scale * fit.design_offsets(),
             "ibias_v": 0.68}
     return coarse, fine
@@ -45,7 +45,8 @@ def test_dac_fit_returns_the_straight_lines_it_was_given():
     coarse, fine = dac_runs()
     coefficients, residuals = fit.fit_dacs(coarse, fine)
     print("DAC coefficients:", coefficients)
-    assert coefficients["keep_top"] == pytest.approx(0.775, abs=1e-9)
+    assert coefficients["keep_drop"] == pytest.approx(1.8 - 0.775, abs=1e-9)
+    assert coefficients["dump_drop"] == pytest.approx(1.8 - 0.425, abs=1e-9)
     assert coefficients["keep_step"] == pytest.approx(2.8687e-3, rel=1e-6)
     assert coefficients["dump_step"] == pytest.approx(2.8690e-3, rel=1e-6)
     assert coefficients["fine_scale"] == pytest.approx(1.014, rel=1e-9)
@@ -256,5 +257,5 @@ def test_common_mode_levels_must_hold_the_reference_level():
 def plain_low_frequency():
     values = dict(zip(fit.LOW_FREQUENCY_NAMES, KNOWN))
     values["gm0"] = math.exp(values.pop("log_gm0"))
-    values.update({"keep_top": 0.775, "keep_step": 2.87e-3, "dump_bottom": 0.425, "dump_step": 2.87e-3})
+    values.update({"keep_drop": 1.025, "keep_step": 2.87e-3, "dump_drop": 1.375, "dump_step": 2.87e-3})
     return values

@@ -674,7 +674,7 @@ def test_post_thd_rejects(tmp_path, case, message):
 
 # headroom bench post-processing
 
-def headroom_folder(path, low_node=None, low_by=0.0):
+def headroom_folder(path, low_node=None, low_by=0.0, changes=None):
     """Write the five headroom tables with every branch 0.2 V above its need at 27 C."""
     sys.path.insert(0, str(ROOT / "benches"))
     import post
@@ -689,12 +689,14 @@ def headroom_folder(path, low_node=None, low_by=0.0):
             if lower:
                 level.setdefault(lower, 0.0)
     nodes = {"vin": vin, **{node: np.full(5, value) for node, value in level.items()}}
+    nodes["xfilter.xcore.vcasp"] = np.full(5, 0.2)
     if low_node:
         nodes[low_node] = nodes[low_node] - low_by
     names = list(nodes)
     for setting in post.HEADROOM_SETTINGS:
+        shown = dict(nodes, **(changes or {}).get(setting, {}))
         header = " v-sweep " + " ".join("v(" + name + ")" for name in names)
-        rows = [" " + " ".join(f"{value:.9g}" for value in [vin[i]] + [nodes[n][i] for n in names])
+        rows = [" " + " ".join(f"{value:.9g}" for value in [vin[i]] + [shown[n][i] for n in names])
                 for i in range(5)]
         (path / f"headroom_{setting}.txt").write_text(header + "\n" + "\n".join(rows) + "\n")
     return path
@@ -712,16 +714,42 @@ def test_post_headroom_finds_the_least_margin(tmp_path):
     assert "least margin: sink_diode" in result.stdout
 
 
+def test_post_headroom_prints_the_centre_below_vdd_and_vcasp(tmp_path):
+    # Unequal centres and cascode gates in two settings, one low and one high, so a swapped
+    # minimum and maximum or a centre taken from one output alone shows
+    flat = np.full(5, 1.0)
+    middle = {"vdd": 1.8 * flat, "xfilter.xcore.vkeep": 0.75 * flat, "xfilter.xcore.vdump": 0.61 * flat}
+    changes = {"lowest": middle, "50hz": middle, "1khz": middle, "1hz": {"vdd": np.full(5, 1.8), "xfilter.xcore.vkeep": np.full(5, 0.80),
+                       "xfilter.xcore.vdump": np.full(5, 0.50), "xfilter.xcore.vcasp": np.full(5, 0.18)},
+               "highest": {"vdd": np.full(5, 1.8), "xfilter.xcore.vkeep": np.full(5, 0.70),
+                           "xfilter.xcore.vdump": np.full(5, 0.72), "xfilter.xcore.vcasp": 0.23 * flat}}
+    folder = headroom_folder(tmp_path, changes=changes)
+    result = run_post(folder, "headroom", "27")
+    assert result.returncode == 0, result.stderr
+    figures = {name: float(value) for name, value in
+               (line.split(" = ") for line in result.stdout.splitlines() if " = " in line)}
+    print({name: value for name, value in figures.items() if "vc" in name})
+    # 1.8 - 0.65 = 1.15 V and 1.8 - 0.71 = 1.09 V, and the other settings lie between
+    assert figures["vdd_minus_vc_max_mv"] == pytest.approx(1150.0, abs=1e-6)
+    assert figures["vdd_minus_vc_min_mv"] == pytest.approx(1090.0, abs=1e-6)
+    assert figures["vcasp_min_mv"] == pytest.approx(180.0, abs=1e-6)
+    assert figures["vcasp_max_mv"] == pytest.approx(230.0, abs=1e-6)
+
+
 @pytest.mark.parametrize("case, message", [
     ("no temperature", "SIGNOFF_TEMP is not set"),
     ("missing node", "headroom_lowest.txt has no v(xfilter.xcore.xota.sx)"),
     ("missing table", "headroom_highest.txt: cannot be read"),
+    ("missing cascode gate", "headroom_1khz.txt has no v(xfilter.xcore.vcasp)"),
 ])
 def test_post_headroom_rejects(tmp_path, case, message):
     folder = headroom_folder(tmp_path)
     if case == "missing node":
         path = folder / "headroom_lowest.txt"
         path.write_text(path.read_text().replace("v(xfilter.xcore.xota.sx)", "v(other)"))
+    elif case == "missing cascode gate":
+        path = folder / "headroom_1khz.txt"
+        path.write_text(path.read_text().replace("v(xfilter.xcore.vcasp)", "v(other)"))
     elif case == "missing table":
         (folder / "headroom_highest.txt").unlink()
     result = run_post(folder, "headroom", None if case == "no temperature" else "27")

@@ -42,7 +42,7 @@ def model_cutoff(binary, folder, coefficients, triple):
 
 def expected_cutoff(coefficients, triple):
     select, coarse, fine = triple
-    vgc = 0.5 * (coefficients["keep_top"] - coefficients["dump_bottom"]
+    vgc = 0.5 * (coefficients["dump_drop"] - coefficients["keep_drop"]
                  - coarse * (coefficients["keep_step"] + coefficients["dump_step"]))
     below = coefficients["fine_scale"] * fit.design_offsets()[fine]
     ut = fit.thermal_voltage(27.0)

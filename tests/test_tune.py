@@ -352,7 +352,7 @@ def test_recorded_tt_card_agrees_with_its_code_map(model_cutoffs):
     card, name = tune.read_card(tune.CARDS / "artle_tt.lib")
     cutoffs = model_cutoffs(card, name)
     table = tune.from_table(codemap.read_csv(tune.CARDS / "codemap_tt.csv"))
-    expected = {"1hz": (1, 9, 14), "50hz": (1, 32, 14), "1khz": (0, 38, 17)}
+    expected = {"1hz": (1, 9, 18), "50hz": (1, 32, 16), "1khz": (0, 39, 14)}
     for label, target, select in settings.TARGETS:
         triple, fc = tune.tune(target, cutoffs)
         mapped, mapped_fc = tune.tune(target, table)

@@ -185,6 +185,12 @@ for setting, label in SETTINGS:
     for end, name in (("0 C", "0c"), ("70 C", "70c")):
         SPREAD_ROWS.append(("Cutoff change with temperature", f"{label} setting, {end} against 27 C, 1.8 V",
                             "spread", f"spread.dev_{setting}_{name}_pct", 1, "%", None, TRANSISTORS))
+SPREAD_ROWS += [
+    ("Worst cutoff change with supply", "three settings, 1.7 and 1.9 V against 1.8 V, 27 C", "spread",
+     "spread.spread_vdd_pct", 1, "%", "spread_vdd", TRANSISTORS),
+    ("Worst cutoff change with temperature", "three settings, 0 and 70 C against 27 C, 1.8 V", "spread",
+     "spread.spread_temp_pct", 1, "%", "spread_temp", TRANSISTORS),
+]
 SPREAD_RUN = "`make spread` (runs/spread/spread.csv)"
 
 MODEL_ROWS = [

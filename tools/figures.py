@@ -135,7 +135,7 @@ def simulate(bench, cores, corner=CORNER):
         raise FiguresError(f"signoff sim {bench} exited with {result.returncode}, see {log}")
     spec = folder / "spec"
     try:
-        rows = results.read_rows(spec, bench, results.labels(CONFIG))
+        rows = results.read_rows(spec, bench, results.labels(CONFIG), results.core_source(log))
     except (results.ResultsError, ValueError, OSError) as error:
         raise FiguresError(f"signoff sim {bench}: {error}") from error
     say(f"{bench} finished in {seconds:.0f} s on {cores} cores, rows "

@@ -12,6 +12,7 @@ import re
 import subprocess
 import sys
 import time
+import types
 
 import numpy as np
 from scipy.optimize import least_squares
@@ -20,8 +21,26 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
 
-import make_dacs  # noqa: E402
 from artle import blocks, fit, settings, spice  # noqa: E402
+
+# The string these runs studied ran from vdd to vss; its generator is read from that commit
+STUDIED_COMMIT = "3e32df7"
+
+
+def studied_generator():
+    """tools/make_dacs.py as it stood at STUDIED_COMMIT, loaded as a module."""
+    try:
+        text = subprocess.run(["git", "show", f"{STUDIED_COMMIT}:tools/make_dacs.py"], cwd=ROOT, check=True,
+                              capture_output=True, text=True).stdout
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise RuntimeError(f"cannot read tools/make_dacs.py at commit {STUDIED_COMMIT} ({error})") from error
+    module = types.ModuleType("studied_make_dacs")
+    module.__file__ = str(ROOT / "tools" / "make_dacs.py")
+    exec(compile(text, f"{STUDIED_COMMIT}:tools/make_dacs.py", "exec"), module.__dict__)
+    return module
+
+
+make_dacs = studied_generator()
 
 SHARE_CONFIG = "benches/held_share.toml"
 SPREAD_CONFIG = "benches/held_spread.toml"
@@ -759,6 +778,14 @@ def spread_record():
     write_record(RECORDS / "spread_tt.txt", header, lines)
 
 
+def studied_tree():
+    """Fail unless the project's netlists still hold the string that ran from vdd to vss."""
+    if "vkeep vdump vcasp artle_coarse_dac" not in (ROOT / "spice" / "artle.spice").read_text():
+        raise HeldError("the coarse string now hangs from vdd, so the benches no longer take the netlists that "
+                        f"these diagnostics build; run them in a worktree at commit {STUDIED_COMMIT} "
+                        "(runs/held/README.md)")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="ARTLE held coarse string diagnostics at tt.")
     parser.add_argument("step", choices=["share", "law", "spread", "run"],
@@ -770,12 +797,14 @@ def main(argv=None):
     parser.add_argument("--reuse", action="store_true", help="read the last finished share runs, run none")
     arguments = parser.parse_args(argv)
     if arguments.step == "share":
+        studied_tree()
         return share_bench()
     if arguments.workers < 1:
         raise HeldError("--workers must be at least 1")
     laws = [name for name in arguments.laws.split(",") if name]
     if not laws or len(laws) > 3 or any(name not in LAWS for name in laws):
         raise HeldError(f"--laws takes one to three of flat, ptat, blend and pivot, got {arguments.laws!r}")
+    studied_tree()
     BUILD.mkdir(parents=True, exist_ok=True)
     if arguments.step in ("law", "run"):
         law(arguments.workers, arguments.reuse)

@@ -4,17 +4,24 @@
 import argparse
 import math
 import pathlib
+import re
 import sys
 import textwrap
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-# Coarse DAC figures, as fractions of vdd where they follow the supply
-COARSE_CENTER_FRACTION = 1 / 3
-COARSE_SPAN_FRACTION = 0.350 / 1.8
-COARSE_TAP_SEGMENTS = 122
-COARSE_CASCODE_FRACTION = 1 / 6
-COARSE_STRING_OHM = 1.8e6
+# Coarse DAC figures. The string hangs from vdd under a PMOS replica and carries a current of
+# a PTAT part and a flat part, each a voltage over a res_xhigh_po of the string's width, so the
+# tap pitch is a voltage times a resistor ratio. The gap between the keep half and the dump half
+# carries the PTAT copy of the gap source less the string current, so the pitch and the gap
+# together follow the temperature law of the coarse step (doc/design_notes.rst, "Temperature law
+# of the coarse step"): 0.58 of a PTAT step, pivoted about Vgc = 64 mV.
+COARSE_STEP_VOLT = 2.869e-3
+COARSE_STRING_AMPERE = 49.4e-9
+COARSE_GAP_OHM = 3.0e6
+COARSE_FLAT_OHM = 3.6e6
+COARSE_CENTER_BELOW_VDD = 1.14
+COARSE_HALF_SEGMENTS = 63
 COARSE_WIDTH = 1.41
 
 # Fine DAC figures, offsets below vt1 for codes 30 down to 0. No derivation of the offsets is
@@ -46,6 +53,9 @@ XHIGH_HEAD_OHM_UM = 188.2
 XHIGH_HEAD_TEMPCO = (-4.3e-4, -1.3e-5, 25.0)
 XHIGH_SUBSTRATE = (1.2, 41.26e-3, 8.697e-3, 24.0, 39.86)
 
+# res_xhigh_po body temperature coefficients of the kit, which ngspice does not apply
+XHIGH_BODY_TEMPCO = (-1.47e-3, 2.7e-6, 25.0)
+
 # res_high_po model at nominal parameters
 HIGH_SHEET_OHM = 325.0
 HIGH_HEAD_SHEET_OHM = 345.8312
@@ -59,12 +69,13 @@ MIN_LENGTH_UM = 0.5
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
+NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
 POLY_CAP_CELL = "sky130_fd_pr__model__parasitic__cap_p2ps"
 
 # Netlist inputs, named in each netlist's header
 COARSE_INPUTS = [
-    "COARSE_CENTER_FRACTION", "COARSE_SPAN_FRACTION", "COARSE_TAP_SEGMENTS", "COARSE_CASCODE_FRACTION",
-    "COARSE_STRING_OHM", "COARSE_WIDTH", "XHIGH_SHEET_OHM", "XHIGH_HEAD_OHM_UM", "XHIGH_HEAD_TEMPCO",
+    "COARSE_STEP_VOLT", "COARSE_STRING_AMPERE", "COARSE_GAP_OHM", "COARSE_FLAT_OHM", "COARSE_CENTER_BELOW_VDD",
+    "COARSE_HALF_SEGMENTS", "COARSE_WIDTH", "XHIGH_SHEET_OHM", "XHIGH_HEAD_OHM_UM", "XHIGH_HEAD_TEMPCO",
     "XHIGH_SUBSTRATE", "SIZING_CELSIUS", "SIZING_VDD", "GRID_UM", "MIN_LENGTH_UM", "PASS_SIZE",
     "INVERTER_N_SIZE", "INVERTER_P_SIZE", "WIRE_FARAD",
 ]
@@ -133,11 +144,12 @@ def length_for(kind, width, ohm, low_volt=0.0):
     return round(length / GRID_UM) * GRID_UM
 
 
-def fet(name, drain, gate, source, body, cell, size, reason):
+def fet(name, drain, gate, source, body, cell, size, reason, multiple=1):
     width, length = size
     area = 0.29 * width
     perimeter = 2 * (width + 0.29)
-    return (f"X{name} {drain} {gate} {source} {body} {cell} w={width:g} l={length:g} "
+    count = f" m={multiple}" if multiple > 1 else ""
+    return (f"X{name} {drain} {gate} {source} {body} {cell} w={width:g} l={length:g}{count} "
             f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g} $ {reason}")
 
 
@@ -171,40 +183,31 @@ def pass_tree(prefix, leaves, bits, output, reason):
 
 
 def coarse_string():
-    """Pieces from vdd down to vss as (high node, low node, length, low node volt, reason)."""
-    bottom = COARSE_CENTER_FRACTION - COARSE_SPAN_FRACTION / 2
-    top = COARSE_CENTER_FRACTION + COARSE_SPAN_FRACTION / 2
-    if not 0 < COARSE_CASCODE_FRACTION < bottom < top < 1:
-        raise ValueError("vcasp must sit in the section below the taps")
+    """Pieces of the string and its flat resistor as (high node, low node, length, low node volt, reason)."""
+    center = SIZING_VDD - COARSE_CENTER_BELOW_VDD
+    half = COARSE_HALF_SEGMENTS
 
-    # Tap segments on the grid
-    def tap_volt(index):
-        return SIZING_VDD * (bottom + COARSE_SPAN_FRACTION * index / COARSE_TAP_SEGMENTS)
+    # One pitch for every segment, sized at the centre level
+    segment_ohm = COARSE_STEP_VOLT / COARSE_STRING_AMPERE
+    segment_length = length_for("xhigh", COARSE_WIDTH, segment_ohm, center)
+    pitch = f"one tap pitch, {segment_ohm / 1e3:.2f} kohm"
 
-    segment_ohm = COARSE_STRING_OHM * COARSE_SPAN_FRACTION / COARSE_TAP_SEGMENTS
-    segment_length = length_for("xhigh", COARSE_WIDTH, segment_ohm, tap_volt(COARSE_TAP_SEGMENTS / 2))
-    span_ohm = sum(resistance("xhigh", COARSE_WIDTH, segment_length, tap_volt(index))
-                   for index in range(COARSE_TAP_SEGMENTS))
+    # Keep half from the top down, gap, dump half down to the sinks
+    pieces = []
+    for index in range(half):
+        low_volt = center + COARSE_STEP_VOLT * (half - index - 1)
+        pieces.append((f"keep{index}", f"keep{index + 1}", segment_length, low_volt, pitch))
+    gap_length = length_for("xhigh", COARSE_WIDTH, COARSE_GAP_OHM, center)
+    pieces.append((f"keep{half}", f"dump{half}", gap_length, center,
+                   f"gap, {COARSE_GAP_OHM / 1e6:.2f} Mohm, carries the gap source less the string current"))
+    for index in range(half, 0, -1):
+        low_volt = center - COARSE_STEP_VOLT * (half - index + 1)
+        pieces.append((f"dump{index}", f"dump{index - 1}", segment_length, low_volt, pitch))
 
-    # Rescale the string total to the rounded segment. Rounding moves the span by up to
-    # 0.13 %, which would otherwise shift the top tap by up to 0.09 pitch.
-    string_ohm = span_ohm / COARSE_SPAN_FRACTION
-
-    # One piece per untapped section, as the kit sets no maximum length on res_xhigh_po
-    def section(high, low, fraction, low_fraction, reason):
-        ohm = string_ohm * fraction
-        low_volt = SIZING_VDD * low_fraction
-        length = length_for("xhigh", COARSE_WIDTH, ohm, low_volt)
-        return high, low, length, low_volt, f"{reason}, {ohm / 1e3:.1f} kohm"
-
-    # Assembly from the top
-    pieces = [section("vdd", f"tap{COARSE_TAP_SEGMENTS}", 1 - top, top, "section above the taps")]
-    for index in range(COARSE_TAP_SEGMENTS, 0, -1):
-        pieces.append((f"tap{index}", f"tap{index - 1}", segment_length, tap_volt(index - 1),
-                       f"one tap pitch, {segment_ohm / 1e3:.3f} kohm"))
-    pieces.append(section("tap0", "vcasp", bottom - COARSE_CASCODE_FRACTION, COARSE_CASCODE_FRACTION,
-                          "between tap0 and vcasp"))
-    pieces.append(section("vcasp", "vss", COARSE_CASCODE_FRACTION, 0.0, "section below vcasp"))
+    # Flat part of the string current, the lvt sink's source resistor
+    flat_length = length_for("xhigh", COARSE_WIDTH, COARSE_FLAT_OHM, 0.0)
+    pieces.append(("flat", "vss", flat_length, 0.0,
+                   f"{COARSE_FLAT_OHM / 1e6:.2f} Mohm under the lvt sink, the flat part of the string current"))
     return pieces
 
 
@@ -214,12 +217,16 @@ def resistor_lines(prefix, kind, width, pieces):
             for index, (high, low, length, _, reason) in enumerate(pieces)]
 
 
-def ideal_lines(prefix, width, pieces):
+def ideal_lines(prefix, width, pieces, tempco=False):
     """res_xhigh_po pieces as plain resistors of the same value, with the kit's end capacitors."""
     lines = []
     for index, (high, low, length, low_volt, reason) in enumerate(pieces):
         ohm = resistance("xhigh", width, length, low_volt)
-        lines.append(f"R{prefix}{index} {high} {low} {ohm:.7g} $ {reason}")
+        if tempco:
+            first, second, nominal = XHIGH_BODY_TEMPCO
+            lines.append(f"R{prefix}{index} {high} {low} {ohm:.7g} tc1={first:g} tc2={second:g} $ {reason}")
+        else:
+            lines.append(f"R{prefix}{index} {high} {low} {ohm:.7g} $ {reason}")
 
         # Keep the kit's poly capacitance, half at each end on the drawn width less 0.056 um
         for end, node in (("a", high), ("b", low)):
@@ -237,48 +244,85 @@ def input_lines(names, command="make dacs"):
     return lines
 
 
-def coarse_netlist(ideal=False):
+def string_devices():
+    """Replica at the top, sinks at the bottom and the gap source and sink."""
+    half = COARSE_HALF_SEGMENTS
+    return [
+        "* Replica of the mirror unit and steering device above the steering gates, so vdd - Vc follows",
+        "* the PMOS thresholds: 1.14 V at 27 C and tt, today's 1.13 V at 1.7 V within 10 mV",
+        fet("replica_mirror_a", "replica_a", f"keep{half}", "vdd", "vdd", PFET, (4, 16),
+            "mirror unit, twice its density in the core; gate at the centre"),
+        fet("replica_mirror_b", "replica_b", f"keep{half}", "replica_a", "vdd", PFET, (4, 16), "stacked"),
+        fet("replica_mirror_c", "replica", f"keep{half}", "replica_b", "vdd", PFET, (4, 16), "stacked"),
+        fet("replica_steering", "keep0", "keep0", "replica", "vdd", PFET, (131, 3),
+            "steering device at the core's density, 0.38 nA/um"),
+        "",
+        "* Bottom sink: a PTAT copy of the loop's diode and a flat lvt branch, which move by 0.58 of a PTAT step",
+        fet("sink_ptat", "sink_ptat_x", "vsink", "vss", "vss", NFET, (4, 8), "copy of the loop diode", multiple=2),
+        fet("sink_ptat_cascode", "dump0", "vt1", "sink_ptat_x", "vss", NFET, (4, 1),
+            "holds the copy's drain while dump0 follows vdd"),
+        fet("sink_flat", "sink_flat_x", "vsink", "flat", "vss", NFET_LVT, (4, 8),
+            "lvt against the loop's svt diode: their Vgs difference over the flat resistor is flat", multiple=2),
+        fet("sink_flat_cascode", "dump0", "vt1", "sink_flat_x", "vss", NFET, (4, 1), "holds the lvt drain"),
+        "",
+        "* Gap source at the dump half's top and gap sink at the keep half's bottom, both twice the loop current",
+        fet("gap_source", "gap_source_x", "vsource", "vdd", "vdd", PFET, (4, 16), "two loop mirror units",
+            multiple=2),
+        fet("gap_source_cascode", f"dump{half}", "ibias", "gap_source_x", "vdd", PFET, (8, 1),
+            "as the loop's cascode", multiple=2),
+        fet("gap_sink", "gap_sink_x", "vsink", "vss", "vss", NFET, (4, 8), "four loop diode units", multiple=4),
+        fet("gap_sink_cascode", f"keep{half}", "vt1", "gap_sink_x", "vss", NFET, (4, 1), "holds the drain",
+            multiple=2),
+    ]
+
+
+def coarse_netlist(plain=None):
+    """The coarse DAC; plain is None for the kit string, or 'flat' or 'tempco' for plain resistors."""
     bits = [f"b{i}" for i in range(6)]
     codes = 2 ** len(bits)
-    if COARSE_TAP_SEGMENTS < codes - 1:
-        raise ValueError(f"{COARSE_TAP_SEGMENTS} tap segments cannot serve {codes} codes")
+    half = COARSE_HALF_SEGMENTS
+    if half != codes - 1:
+        raise ValueError(f"{half} segments a half cannot serve {codes} codes")
     pieces = coarse_string()
-    total = sum(resistance("xhigh", COARSE_WIDTH, length) for _, _, length, _, _ in pieces)
-    print(f"coarse: {len(pieces)} pieces, string {total / 1e6:.4f} Mohm")
+    total = sum(resistance("xhigh", COARSE_WIDTH, length, low_volt) for _, _, length, low_volt, _ in pieces)
+    print(f"coarse: {len(pieces)} pieces, {total / 1e6:.4f} Mohm in all")
 
-    if ideal:
-        title = "* ARTLE coarse DAC with an ideal string, generated by tools/make_dacs.py --ideal-coarse"
+    if plain:
+        title = f"* ARTLE coarse DAC with plain resistors, generated by tools/make_dacs.py --plain-coarse {plain}"
         string = [
-            f"* Plain resistors with the res_xhigh_po values at {SIZING_CELSIUS:g} C and the taps' nominal",
-            "* voltages, so .noise sees the body's thermal noise. Valid at tt only, for the noise replica run.",
-            *ideal_lines("r", COARSE_WIDTH, pieces),
+            f"* Plain resistors with the res_xhigh_po values at {SIZING_CELSIUS:g} C and the nodes' nominal",
+            "* voltages" + (", carrying the kit body's tc1 and tc2, which ngspice's res_xhigh_po drops."
+                            if plain == "tempco" else ", with the kit's end capacitors."),
+            *ideal_lines("r", COARSE_WIDTH, pieces, tempco=plain == "tempco"),
         ]
+        command = f"tools/make_dacs.py --plain-coarse {plain}"
     else:
         title = "* ARTLE coarse DAC, generated by tools/make_dacs.py"
         string = resistor_lines("r", "xhigh", COARSE_WIDTH, pieces)
+        command = "make dacs"
     return [
         title,
-        *input_lines(COARSE_INPUTS, "make noise-replica" if ideal else "make dacs"),
+        *input_lines(COARSE_INPUTS, command),
         "",
-        ".subckt artle_coarse_dac vdd vss b0 b1 b2 b3 b4 b5 vkeep vdump vcasp",
+        ".subckt artle_coarse_dac vdd vss b0 b1 b2 b3 b4 b5 vkeep vdump ibias vt1 vsink vsource",
         "",
         "* Bit complements",
         *inverters(bits),
         "",
-        f"* Resistor string, w = {COARSE_WIDTH} um throughout for matching",
+        f"* Resistor string hung from vdd, w = {COARSE_WIDTH} um throughout for matching",
         *string,
         "",
-        f"* Keep tree, code k selects tap {COARSE_TAP_SEGMENTS} - k",
-        *pass_tree("keep", [f"tap{COARSE_TAP_SEGMENTS - k}" for k in range(codes)], bits, "vkeep",
-                   COARSE_PASS_REASON),
+        *string_devices(),
         "",
-        "* Dump tree, code k selects tap k",
-        *pass_tree("dump", [f"tap{k}" for k in range(codes)], bits, "vdump", COARSE_PASS_REASON),
+        "* Keep tree, code k selects keep tap k",
+        *pass_tree("keep", [f"keep{k}" for k in range(codes)], bits, "vkeep", COARSE_PASS_REASON),
+        "",
+        "* Dump tree, code k selects dump tap k",
+        *pass_tree("dump", [f"dump{k}" for k in range(codes)], bits, "vdump", COARSE_PASS_REASON),
         "",
         "* Wire loads",
         f"Cwire_vkeep vkeep vss {WIRE_FARAD} $ about 200 um of met2 to the OTA mirror gates",
         f"Cwire_vdump vdump vss {WIRE_FARAD} $ about 200 um of met2 to the OTA mirror gates",
-        f"Cwire_vcasp vcasp vss {WIRE_FARAD} $ about 200 um of met2 to the OTA cascode gates",
         "",
         ".ends artle_coarse_dac",
     ]
@@ -340,15 +384,37 @@ def write(path, lines):
     print(f"wrote {path.relative_to(ROOT) if path.is_absolute() else path}")
 
 
+def plain_string_bias(tempco):
+    """spice/artle_string_bias.spice with its loop resistor as a plain resistor of the same value."""
+    text = (ROOT / "spice" / "artle_string_bias.spice").read_text()
+    found = re.findall(r"^XR1 (\S+) (\S+) \S+ sky130_fd_pr__res_xhigh_po_1p41 l=(\S+) .*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError("spice/artle_string_bias.spice: expected one res_xhigh_po_1p41 loop resistor XR1")
+    high, low, length = found[0]
+    ohm = resistance("xhigh", COARSE_WIDTH, float(length), 0.0)
+    first, second, _ = XHIGH_BODY_TEMPCO
+    terms = f" tc1={first:g} tc2={second:g}" if tempco else ""
+    line = f"RR1 {high} {low} {ohm:.7g}{terms} $ plain copy of XR1"
+    text = re.sub(r"^XR1 .*$", line, text, flags=re.MULTILINE)
+    return ["* ARTLE coarse string bias with a plain loop resistor, generated by tools/make_dacs.py",
+            *text.splitlines()[1:]]
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--ideal-coarse", metavar="FOLDER", type=pathlib.Path,
-                        help="write only a coarse DAC whose string is plain resistors, into FOLDER")
+    parser.add_argument("--plain-coarse", nargs=2, metavar=("KIND", "FOLDER"),
+                        help="write only the coarse DAC and string bias with plain resistors into FOLDER; "
+                             "KIND is flat, or tempco for the kit body's tc1 and tc2")
     args = parser.parse_args()
 
-    # Write the noise replica alone
-    if args.ideal_coarse:
-        write(args.ideal_coarse / "artle_coarse_dac.spice", coarse_netlist(ideal=True))
+    # Write the plain-resistor variants alone
+    if args.plain_coarse:
+        kind, folder = args.plain_coarse
+        if kind not in ("flat", "tempco"):
+            parser.error(f"--plain-coarse KIND is flat or tempco, not {kind}")
+        folder = pathlib.Path(folder)
+        write(folder / "artle_coarse_dac.spice", coarse_netlist(plain=kind))
+        write(folder / "artle_string_bias.spice", plain_string_bias(kind == "tempco"))
         return 0
 
     # Write both DACs into spice/

@@ -168,7 +168,19 @@ def run():
     print(f"wrote {path.relative_to(ROOT)}")
 
 
+# The string this replica copies, which ran from vdd to vss
+STUDIED_COMMIT = "3e32df7"
+
+
+def studied_string():
+    """Fail unless tools/make_dacs.py still builds the string that ran from vdd to vss."""
+    if not hasattr(make_dacs, "COARSE_TAP_SEGMENTS"):
+        raise SystemExit("tools/make_dacs.py builds the string held from vdd, not the one this replica copies; "
+                         f"run it in a worktree at commit {STUDIED_COMMIT} (runs/noise_replica/summary.txt)")
+
+
 if __name__ == "__main__":
+    studied_string()
     if sys.argv[1:] == ["detail"]:
         detail()
     elif sys.argv[1:] == ["run"]:

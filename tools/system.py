@@ -23,6 +23,9 @@ RUNS = {
     "spread": ("benches/spread.toml", "build/spread", "runs/spread"),
 }
 
+# Benches of the sign-off configuration that a set of runs records too
+INHERITED = {"spread": ["spread"]}
+
 # Figures that every run must print, by bench
 SETTINGS = ("1hz", "50hz", "1khz")
 FIGURES = {
@@ -145,7 +148,7 @@ def main(argv=None):
         print(f"[{kind}] worker count must be at least 1, got {arguments.workers}", file=sys.stderr)
         return 2
     try:
-        names = benches(RUNS[kind][0])
+        names = INHERITED.get(kind, []) + benches(RUNS[kind][0])
     except (RunError, OSError, tomllib.TOMLDecodeError, KeyError) as error:
         print(f"[{kind}] {error}", file=sys.stderr)
         return 1

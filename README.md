@@ -2,7 +2,8 @@
 
 ARTLE is a tunable first-order Gm-C low-pass filter on SKY130 (sky130A). It extracts the DC
 result of a lock-in readout in an electrochemical gas-sensor chip. Its cutoff is set by pins
-from about 0.1 Hz to about 19 kHz, on one 1.7 to 1.9 V supply, at about 4 uW.
+from about 0.1 Hz to about 19 kHz, on one 1.7 to 1.9 V supply, at about 2.6 uW, and holds a
+code's cutoff over that supply range and from 0 to 70 C.
 
 A degenerated OTA in unity feedback charges a switched MIM load. The OTA's core bias is
 fixed at every code, so offset, swing and noise stay those of a normally biased OTA at the
@@ -26,27 +27,41 @@ verified. Its tables are written from the same records as the tables below.
 ```
                  ibias (50 nA drawn from the pin, on the PMOS diode in artle_bias)
                           |
-                          +-------------------------------------+ ibias, as vbp
-                          |                                     |
-                    +------------+  vt1, vbn (fine string bias) |
-                    | artle_bias |-------------------------+    |
-                    +------------+                         |    |
- coarse[5:0] --> +------------------+  vkeep, vdump, vcasp |    |
-                 | artle_coarse_dac |----------------+     |    |
-                 +------------------+                |     |    |
- fine[4:0] ----> +------------------+  vt2 below vt1 |     |    |
-                 | artle_fine_dac   |----------+     |     |    |
-                 +------------------+          v     v     v    v
- vin (10 kohm source) --------------------> inp +----------------+
-                                       +--> inn |   artle_ota    |out--+--> vout (2 pF ADC load)
-                                       |        +----------------+     |
-                                       +-------------------------------+
+                          +-------------------------------------------+ ibias, as vbp
+                          |                                           |
+                    +------------+  vt1, vbn (fine string bias), vcasp|
+                    | artle_bias |-------------------------------+    |
+                    +------------+                               |    |
+                          | ibias, vt1                           |    |
+                 +-------------------+  vsink, vsource           |    |
+                 | artle_string_bias |---------+                 |    |
+                 +-------------------+         v                 |    |
+ coarse[5:0] --> +------------------+  vkeep, vdump (below vdd)  |    |
+                 | artle_coarse_dac |----------------+           |    |
+                 +------------------+                |           |    |
+ fine[4:0] ----> +------------------+  vt2 below vt1 |           |    |
+                 | artle_fine_dac   |----------+     |           |    |
+                 +------------------+          v     v           v    v
+ vin (10 kohm source) --------------------> inp +----------------------+
+                                       +--> inn |      artle_ota       |out--+--> vout (2 pF ADC load)
+                                       |        +----------------------+     |
+                                       +-------------------------------------+
  csel ------------------------------------> artle_cap_bank (5 pF, plus 45 pF by a transmission gate) on vout
 ```
 
 Each block is one hand-written subcircuit in `spice/`, sized from the gm/ID tables in
 `runs/gmid/`. The two DAC netlists are typed out by `tools/make_dacs.py`, which is committed
-beside them. `doc/design_review.rst` keeps the review findings and the runs that cover them,
+beside them.
+
+The coarse string hangs from vdd under a PMOS replica of the mirror unit and steering device
+that sit above the steering gates, so the gates' centre stays about 1.14 V below vdd at every
+supply. Its keep half and dump half are 63 taps each, joined by a gap resistor. The string
+current comes from `artle_string_bias`, a PTAT loop whose resistor is of the string's own type
+(res_xhigh_po, 1.41 um), and from an lvt branch whose Vgs difference to the loop's diode falls
+on a flat resistor of the same type. Every tap voltage is therefore a transistor voltage times
+a resistor ratio. The gap carries twice the loop current less the string current, so the tap
+pitch and the gap together move Vgc by 0.58 of a PTAT step about Vgc = 64 mV, the law that
+holds each code's cutoff from 0 to 70 C (see Cutoff over supply and temperature, below). `doc/design_review.rst` keeps the review findings and the runs that cover them,
 and `doc/design_notes.rst` keeps the failures met while designing.
 
 ## Results
@@ -66,38 +81,41 @@ these runs says "extracted core".
 
 | Row | Specification | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| Lowest cutoff, 50 pF, codes 0 (fc_min_50p) | at most 1 Hz | 0.122 Hz | 0.096 Hz | 0.345 Hz | 0.224 Hz |
-| Highest cutoff, 5 pF, codes 63 and 31 (fc_max_5p) | at least 10 kHz | 18.7 kHz | 14.7 kHz | 14.7 kHz | 24.6 kHz |
-| Gain error, 1 Hz setting (gain_1hz) | within ±0.5 dB | −0.016 dB | −0.011 dB | −0.010 dB | −0.024 dB |
-| Gain error, 50 Hz setting (gain_50hz) | within ±0.5 dB | −0.006 dB | −0.007 dB | −0.007 dB | −0.006 dB |
-| Gain error, 1 kHz setting (gain_1khz) | within ±0.5 dB | −0.006 dB | −0.007 dB | −0.006 dB | −0.005 dB |
-| Offset sigma, 1 Hz setting (offset_1hz) | at most 3 mV | 2.03 mV | 2.23 mV | 2.17 mV | 1.88 mV |
-| Offset sigma, 1 kHz setting (offset_1khz) | at most 3 mV | 2.01 mV | 2.21 mV | 2.12 mV | 1.83 mV |
+| Lowest cutoff, 50 pF, codes 0 (fc_min_50p) | at most 1 Hz | 0.106 Hz | 0.0836 Hz | 0.128 Hz | 0.154 Hz |
+| Highest cutoff, 5 pF, codes 63 and 31 (fc_max_5p) | at least 10 kHz | 18.7 kHz | 13.8 kHz | 17.0 kHz | 26.8 kHz |
+| Gain error, 1 Hz setting (gain_1hz) | within ±0.5 dB | −0.016 dB | −0.011 dB | −0.013 dB | −0.027 dB |
+| Gain error, 50 Hz setting (gain_50hz) | within ±0.5 dB | −0.007 dB | −0.008 dB | −0.007 dB | −0.006 dB |
+| Gain error, 1 kHz setting (gain_1khz) | within ±0.5 dB | −0.006 dB | −0.008 dB | −0.007 dB | −0.006 dB |
+| Offset sigma, 1 Hz setting (offset_1hz) | at most 3 mV | 2.48 mV | 2.72 mV | 2.62 mV | 2.28 mV |
+| Offset sigma, 1 kHz setting (offset_1khz) | at most 3 mV | 2.52 mV | 2.79 mV | 2.62 mV | 2.26 mV |
 | 1 % THD input, 50 Hz setting (thd_50hz) | at least 0.4 Vpp | 0.72 Vpp | 0.72 Vpp | 0.69 Vpp | 0.70 Vpp |
-| Noise, 10 mHz to 10 kHz, 50 Hz setting (noise_50hz) | at most 200 uVrms | 32.1 uVrms | 32.6 uVrms | 34.7 uVrms | 33.0 uVrms |
-| Supply power, worst code (power) | at most 10 uW | 4.06 uW | 3.50 uW | 3.52 uW | 4.78 uW |
-| Ripple attenuation at 10 Hz, 1 Hz setting (function_tt) | at least 17 dB | 20.3 dB | 19.0 dB | 13.5 dB | 18.7 dB |
-| DC error after power-up, 1 Hz setting (function) | within ±5 mV | −0.09 mV | −0.09 mV | −0.42 mV | −0.75 mV |
-| DC error, rectified ripple, 1 Hz setting (function_rectified) | within ±5 mV | 1.24 mV | 1.05 mV | 0.40 mV | 0.83 mV |
-| Loop phase margin, highest cutoff (stability) | at least 60 deg | 72.7 deg | 76.2 deg | 75.0 deg | 67.4 deg |
-| Dynamic range, 50 Hz setting (dr_50hz, stretch) | at least 70 dB | 78.0 dB | 77.9 dB | 76.9 dB | 77.5 dB |
-| Offset sigma, both settings (stretch) | at most 1.5 mV | missed, 2.03 mV | | | |
+| Noise, 10 mHz to 10 kHz, 50 Hz setting (noise_50hz) | at most 200 uVrms | 33.7 uVrms | 34.2 uVrms | 36.1 uVrms | 34.6 uVrms |
+| Supply power, worst code (power) | at most 10 uW | 2.60 uW | 2.37 uW | 2.44 uW | 2.89 uW |
+| Ripple attenuation at 10 Hz, 1 Hz setting (function_tt) | at least 17 dB | 20.2 dB | 19.0 dB | 19.6 dB | 20.2 dB |
+| DC error after power-up, 1 Hz setting (function) | within ±5 mV | −0.11 mV | −0.10 mV | −0.75 mV | −0.89 mV |
+| DC error, rectified ripple, 1 Hz setting (function_rectified) | within ±5 mV | 1.43 mV | 1.25 mV | 0.24 mV | 0.84 mV |
+| Loop phase margin, highest cutoff (stability) | at least 60 deg | 72.6 deg | 76.9 deg | 73.5 deg | 66.0 deg |
+| Cutoff change over 1.7 to 1.9 V, three settings (spread_vdd) | at most 10 % | 0.89 % | 0.96 % | 0.96 % | 0.93 % |
+| Cutoff change over 0 to 70 C, three settings (spread_temp) | at most 20 % | 7.29 % | 7.79 % | 7.79 % | 7.84 % |
+| String bias start-up, points outside 5 % (startup) | at most 0 | 0 | 0 | 0 | 0 |
+| Dynamic range, 50 Hz setting (dr_50hz, stretch) | at least 70 dB | 77.5 dB | 77.5 dB | 76.6 dB | 77.1 dB |
+| Offset sigma, both settings (stretch) | at most 1.5 mV | missed, 2.52 mV | | | |
 
 The specification states offset, power and the ripple attenuation at tt alone, and
 `signoff run` holds them there. Their corner figures are given for information. The fixed
-1 Hz setting moves to 2.19 Hz at ss_hot, so its ripple at 10 Hz is attenuated less there
-(13.5 dB), which is why the ripple row is judged at tt only. The stretch offset row is
-missed. It needs mirror and steering devices of 400 to 560 um², which lower the mirror
+1 Hz setting lies between 1.00 and 1.15 Hz at the four corners (gain bench), so its ripple
+at 10 Hz is attenuated by 19.0 to 20.2 dB at every corner; the row is judged at tt only, as
+the specification states it. The stretch offset row is missed. It needs mirror and steering devices of 400 to 560 um², which lower the mirror
 pole toward the loop crossover.
 
 The design target for the phase margin after extraction is 65 deg at ff_hot, 5 deg above
-the specification's 60. The extracted core gives 67.4 deg there. Two 0.5 pF MIM capacitors
+the specification's 60. The extracted core gives 66.0 deg there. Two 0.5 pF MIM capacitors
 across the degeneration add a zero at 147 kHz to the pair's transconductance, which took
-the margin from 64.3 deg to that figure, at the cost of about 8 % of the top cutoff
+the margin from 64.3 deg to 67.4 deg on the string that ran from vdd to vss, at the cost of about 8 % of the top cutoff
 (`doc/design_notes.rst`, Phase margin below its target at ff_hot).
 
-The model's agreement with the transistors (model_fc, at most 5 % over the sweep) is 1.89 %
-at tt, 1.72 % at ss_cold, 2.06 % at ss_hot and 3.07 % at ff_hot (`make model-record`,
+The model's agreement with the transistors (model_fc, at most 5 % over the sweep) is 1.97 %
+at tt, 1.73 % at ss_cold, 2.37 % at ss_hot and 3.31 % at ff_hot (`make model-record`,
 `runs/model/bench_CORNER.txt`). Behavioural model and Tuning below say how that figure and
 the project's rows on the model and the tuning routine are made.
 
@@ -111,64 +129,67 @@ also allow, with the settings chosen at tt, and maps every fine code at coarse 2
 benches simulate the OTA core extracted from its layout; the fine-code maps, made by
 `tools/codemap.py`, still simulate its schematic. Every row of the specification is met at
 every crossing. The ripple row is judged at tt alone, as above; its figures here are 19.0,
-10.5, 15.5 and 22.4 dB.
+20.3, 15.8 and 23.3 dB.
 
 | Figure | ss, 1.7 V, 0 C, slow passives (ss_cold) | ff, 1.7 V, 70 C, fast passives | ss, 1.7 V, 0 C, fast passives | ff, 1.9 V, 70 C, slow passives |
 |---|---|---|---|---|
-| Lowest cutoff, 50 pF (at most 1 Hz) | 0.096 Hz | 0.677 Hz | 0.264 Hz | 0.091 Hz |
-| Highest cutoff, 5 pF (at least 10 kHz) | 14.7 kHz | 23.9 kHz | 25.8 kHz | 14.0 kHz |
-| 1 % THD input, 50 Hz setting (at least 0.4 Vpp) | 0.72 Vpp | 0.70 Vpp | 0.74 Vpp | 0.69 Vpp |
-| Noise, 50 Hz setting (at most 200 uVrms) | 32.6 uVrms | 33.5 uVrms | 30.1 uVrms | 35.3 uVrms |
-| Loop phase margin (at least 60 deg) | 76.2 deg | 67.6 deg | 67.5 deg | 76.3 deg |
-| DC error after power-up, 1 Hz setting (within ±5 mV) | −0.09 mV | −0.40 mV | −0.08 mV | −0.91 mV |
-| DC error, rectified ripple (within ±5 mV) | 1.05 mV | 0.92 mV | 2.07 mV | −0.19 mV |
-| Sink diode above 3 UT, least | 3.0 mV | 4.7 mV | 3.4 mV | −0.05 mV |
-| Sink output cascode above 4 UT, least | −19 mV | −66 mV | −19 mV | −67 mV |
-| Fine range at coarse 21, 50 pF | 3.55 times | 1.88 times | 2.02 times | 3.11 times |
-| Largest fine step at coarse 21 | 4.7 % | 2.4 % | 2.5 % | 4.0 % |
+| Lowest cutoff, 50 pF (at most 1 Hz) | 0.084 Hz | 0.151 Hz | 0.216 Hz | 0.070 Hz |
+| Highest cutoff, 5 pF (at least 10 kHz) | 13.8 kHz | 26.4 kHz | 24.2 kHz | 15.3 kHz |
+| 1 % THD input, 50 Hz setting (at least 0.4 Vpp) | 0.72 Vpp | 0.70 Vpp | 0.73 Vpp | 0.69 Vpp |
+| Noise, 50 Hz setting (at most 200 uVrms) | 34.2 uVrms | 34.5 uVrms | 31.5 uVrms | 37.2 uVrms |
+| Loop phase margin (at least 60 deg) | 76.9 deg | 66.2 deg | 68.8 deg | 75.3 deg |
+| DC error after power-up, 1 Hz setting (within ±5 mV) | −0.10 mV | −1.04 mV | −0.09 mV | −1.01 mV |
+| DC error, rectified ripple (within ±5 mV) | 1.25 mV | 0.66 mV | 2.28 mV | −0.16 mV |
+| Sink diode above 3 UT, least | 2.9 mV | −0.49 mV | 3.2 mV | −1.15 mV |
+| Sink output cascode above 4 UT, least | −18 mV | −68 mV | −18 mV | −68 mV |
+| Fine range at coarse 21, 50 pF | 3.57 times | 1.89 times | 2.03 times | 3.09 times |
+| Largest fine step at coarse 21 | 4.8 % | 2.4 % | 2.5 % | 4.0 % |
 
-Every branch of the OTA, the bias block and the DACs but the sink keeps at least 73 mV above
-4 UT. The sink diode stays above 3 UT by 3.0 mV at least at every setting. At code 0, below
-every setting, it sits 0.05 mV below 3 UT at ff, 1.9 V, 70 C with slow passives, where the
-schematic core kept 3.2 mV, because the drawn junctions' leakage sets the point of a sink
-that carries a few pA there. The sink output cascode does not keep its 4 UT: at the highest
-code (150 nA kept) with vout at 0.2 V, the self-biased sink holds its bottom stack's drain
-too high for the cascode, which drops into triode, so vout − vin grows to 1.3 mV there at
-worst. `signoff/pending` lists both, and `doc/design_notes.rst` gives the reason the cascode
-stays. At code 0, vout − vin reaches −8.4 mV at the ends of the input range at ff, 1.9 V,
-70 C with slow passives, where the kept current is smallest; the 1 Hz setting stays within
-1.2 mV.
+Every branch of the OTA, the bias block and the DACs but the sink keeps at least 91 mV above
+4 UT. The sink diode falls below 3 UT at both ff crossings, by 0.49 mV (1.7 V, fast passives)
+and 1.15 mV (1.9 V, slow passives), the least over the headroom bench's five codes; the
+string that ran from vdd to vss left it 0.05 mV below at the second and 4.7 mV above at the
+first. At the 1 Hz setting the function bench keeps it 77 to 95 mV above 0 V at the locked
+corners, which is above 3 UT at each. The sink carries a few pA at the lowest codes at 70 C,
+so the drawn junctions' leakage sets its point; why the held string lowered it further was
+not isolated. The sink output cascode does not keep its 4 UT: at the highest code (150 nA
+kept) with vout at 0.2 V, the self-biased sink holds its bottom stack's drain too high for
+the cascode, which drops into triode, so vout − vin grows to 1.4 mV there at worst.
+`signoff/pending` lists both, and `doc/design_notes.rst` gives the reason the cascode stays.
+At code 0, vout − vin reaches −11.2 mV at the ends of the input range at ff, 1.9 V, 70 C with
+slow passives, where the kept current is smallest; the 1 Hz setting stays within 1.3 mV.
 
 ### Cutoff over supply and temperature
 
-The locked corners hold a code's cutoff only at the supply and temperature of each corner.
-A code chosen at 1.8 V and 27 C does not hold its cutoff over the operating range yet,
-because the coarse string runs from vdd to vss. Its tap step and its common level scale with
-the supply, and the kept share is exponential in Vgc, so 5.6 % of supply moves a code's
-cutoff by tens of percent. `make spread` runs the spread bench (`benches/spread.sp`) at the
-process and passives of each locked corner: each setting at 1.8 V and 27 C, at 1.7 and 1.9 V
-(27 C), and at 0 and 70 C (1.8 V), on the extracted core (`runs/spread/summary.txt`). The
-table gives tt and ff_hot, the corner with the largest deviations. ss_cold and ss_hot share
+A code holds its cutoff over the whole operating range. The coarse string hangs from vdd,
+and its tap pitch is a transistor voltage times a ratio of resistors of one type, moving by
+0.58 of a PTAT step about Vgc = 64 mV (see the block diagram above and the design notes
+The temperature law in transistors). The spread bench (`benches/spread.sp`) runs each
+setting at 1.8 V and 27 C, at 1.7 and 1.9 V (27 C), and at 0 and 70 C (1.8 V), at the process
+and passives of each locked corner, on the extracted core. It is a bench of the sign-off, with
+the project's rows spread_vdd (at most 10 %) and spread_temp (at most 20 %) at every corner.
+`make spread` records it at the four corners (`runs/spread/summary.txt`). The table gives tt
+and ff_hot, the corner with the largest change over temperature. ss_cold and ss_hot share
 their process and passives, so the bench gives them the same figures.
 
 | Setting | Corner | 1.7 V | 1.8 V, 27 C | 1.9 V | 0 C | 70 C |
 |---|---|---|---|---|---|---|
-| 1 Hz | tt | 1.70 Hz (+73.0 %) | 0.981 Hz | 0.565 Hz (−42.5 %) | 0.744 Hz (−24.2 %) | 1.60 Hz (+62.9 %) |
-| 1 Hz | ff_hot | 2.06 Hz (+73.5 %) | 1.19 Hz | 0.682 Hz (−42.6 %) | 0.901 Hz (−24.1 %) | 1.94 Hz (+63.2 %) |
-| 50 Hz | tt | 63.6 Hz (+30.2 %) | 48.9 Hz | 37.3 Hz (−23.8 %) | 48.4 Hz (−1.0 %) | 52.8 Hz (+8.0 %) |
-| 50 Hz | ff_hot | 78.8 Hz (+30.3 %) | 60.5 Hz | 46.1 Hz (−23.8 %) | 59.9 Hz (−0.9 %) | 65.2 Hz (+7.9 %) |
-| 1 kHz | tt | 1193 Hz (+21.1 %) | 985 Hz | 808 Hz (−18.0 %) | 991 Hz (+0.5 %) | 999 Hz (+1.4 %) |
-| 1 kHz | ff_hot | 1438 Hz (+21.5 %) | 1183 Hz | 969 Hz (−18.1 %) | 1189 Hz (+0.5 %) | 1200 Hz (+1.4 %) |
+| 1 Hz | tt | 0.993 Hz (−0.9 %) | 1.00 Hz | 1.01 Hz (+0.9 %) | 1.06 Hz (+6.0 %) | 1.02 Hz (+2.1 %) |
+| 1 Hz | ff_hot | 0.941 Hz (−0.8 %) | 0.949 Hz | 0.958 Hz (+0.9 %) | 0.996 Hz (+4.9 %) | 0.991 Hz (+4.5 %) |
+| 50 Hz | tt | 49.5 Hz (−0.8 %) | 49.9 Hz | 50.3 Hz (+0.8 %) | 53.6 Hz (+7.3 %) | 47.1 Hz (−5.6 %) |
+| 50 Hz | ff_hot | 53.4 Hz (−0.8 %) | 53.8 Hz | 54.2 Hz (+0.8 %) | 58.0 Hz (+7.8 %) | 51.0 Hz (−5.2 %) |
+| 1 kHz | tt | 964 Hz (−0.9 %) | 972 Hz | 980 Hz (+0.8 %) | 1003 Hz (+3.2 %) | 936 Hz (−3.8 %) |
+| 1 kHz | ff_hot | 1044 Hz (−0.9 %) | 1053 Hz | 1062 Hz (+0.8 %) | 1092 Hz (+3.6 %) | 1014 Hz (−3.7 %) |
 
-The worst deviation over the two supply ends and the three settings is 73.0 % at tt and
-73.5 % at ff_hot, and over the two temperature ends 62.9 % and 63.2 %. The project's rows
-on these figures (at most 10 % over supply and 20 % over temperature at every corner) come
-with the string hung from vdd and fed from a current of its own resistor type, and until
-then `signoff/pending` lists them with these figures. At fixed steps the 50 Hz and 1 kHz
-settings move little over temperature, because the Vgc that holds their share barely
-moves from 0 to 70 C, while the lowest codes, the 1 Hz setting among them, need a third of a
-PTAT step (`make held-law`, `runs/held/share_tt.txt`, and the design note Temperature law of
-the coarse step).
+The worst change over the two supply ends and the three settings is 0.89 % at tt and at most
+0.96 % at any corner, against the design target of 3 %. Over the two temperature ends it is
+7.3 % at tt and at most 7.8 % at any corner, against the target of 10 %. Before the string
+was held from vdd the same bench gave 73.5 % and 63.2 %.
+
+ngspice applies no temperature coefficient to the body of res_xhigh_po, which the kit draws as
+a voltage-dependent behavioural resistor, while silicon has about −0.15 %/K. `make plain-string` runs the spread bench at tt with every resistor
+of the string and its bias as a plain resistor carrying the kit body's tc1 and tc2, and
+records the cutoffs beside the kit string's (`runs/spread/plain_tempco_tt.txt`).
 
 ![1 Hz setting against temperature](doc/spread_1hz.png)
 
@@ -185,9 +206,9 @@ extracted core.
 
 | Setting | csel | Coarse | Fine | Cutoff at tt, schematic core (code map) | Cutoff at tt, extracted core (gain bench) |
 |---|---|---|---|---|---|
-| 1 Hz | 1 (50 pF) | 6 | 30 | 0.985 Hz | 0.981 Hz |
-| 50 Hz | 1 (50 pF) | 29 | 28 | 49.3 Hz | 48.9 Hz |
-| 1 kHz | 0 (5 pF) | 35 | 30 | 995 Hz | 985 Hz |
+| 1 Hz | 1 (50 pF) | 7 | 29 | 1.009 Hz | 1.002 Hz |
+| 50 Hz | 1 (50 pF) | 30 | 26 | 50.5 Hz | 49.9 Hz |
+| 1 kHz | 0 (5 pF) | 36 | 27 | 986 Hz | 972 Hz |
 
 The extracted core's cutoffs are those of `make figures-record` (`runs/figures/responses_tt.csv`).
 
@@ -225,7 +246,7 @@ The 2 pF ADC load and the 10 kohm source stay in your deck. Every coefficient is
 
 | Coefficients | Block run |
 |---|---|
-| keep_top, keep_step, dump_bottom, dump_step | the coarse DAC alone, every code, `.op` |
+| keep_drop, keep_step, dump_drop, dump_step | the coarse DAC alone with its string bias, every code, `.op`; vkeep and vdump as drops below vdd, since the string hangs from vdd |
 | vt1, fine_scale | the fine DAC with its bias block, every code, `.op` |
 | gm0, share, copy and squeeze terms | the OTA alone with its bias, output held at 0.4 V, `.ac` at 10 mHz at 68 points: every fine code at coarse 0, 17 coarse codes at fine 31, and 20 points between |
 | pole_nmos, pole_pmos, pole_keep, pole_sink | the same runs from 10 mHz to 10 MHz at 41 of the points, up to six times each point's 5 pF cutoff |
@@ -251,18 +272,17 @@ only the block runs that set the cutoff, with no differential sweep, noise run o
 sweep, and prints the model's fine range at coarse 21 and its reach, so that a fault in a
 block that moves the model shows in its own figures. `make model-record` runs both benches
 at the four locked corners and records each corner's card, code map and bench lines in
-`runs/model/` (6.5 min with six runs side by side, in which the model bench took 315 to
-380 s a corner and model_budget 64 to 96 s).
+`runs/model/` (25.6 min with three runs side by side on a shared machine).
 
 | Figure (runs/model/bench_CORNER.txt) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| Worst cutoff error, 35 triples (fc_err_pct) | 1.89 % | 1.72 % | 2.06 % | 3.07 % |
-| Worst at 50 pF | 0.61 % | 0.31 % | 0.27 % | 0.67 % |
-| Worst at the top 5 pF codes (coarse 58 to 63) | −1.03 % | −0.64 % | +0.84 % | −2.16 % |
+| Worst cutoff error, 35 triples (fc_err_pct) | 1.97 % | 1.73 % | 2.37 % | 3.31 % |
+| Worst at 50 pF | −0.73 % | +0.33 % | +0.26 % | −1.11 % |
+| Worst at the top 5 pF codes (coarse 58 to 63) | −0.98 % | −0.67 % | −1.18 % | −2.73 % |
 | Triple of the worst error | 5 pF, 0, 31 | 5 pF, 0, 31 | 5 pF, 0, 31 | 5 pF, 0, 31 |
-| Fine range at coarse 21, smaller load (model_fine_range, at least 1.6) | 2.72 | 3.81 | 2.60 | 1.94 |
-| Lowest cutoff, 50 pF (model_fc_min_50p, at most 1 Hz) | 0.121 Hz | 0.094 Hz | 0.345 Hz | 0.222 Hz |
-| Highest cutoff, 5 pF (model_fc_max_5p, at least 10 kHz) | 18.7 kHz | 14.6 kHz | 14.8 kHz | 24.2 kHz |
+| Fine range at coarse 21, smaller load (model_fine_range, at least 1.6) | 2.72 | 3.83 | 2.62 | 1.94 |
+| Lowest cutoff, 50 pF (model_fc_min_50p, at most 1 Hz) | 0.105 Hz | 0.082 Hz | 0.127 Hz | 0.151 Hz |
+| Highest cutoff, 5 pF (model_fc_max_5p, at least 10 kHz) | 18.7 kHz | 13.8 kHz | 17.1 kHz | 26.2 kHz |
 
 The largest errors sit at the lowest 5 pF codes, where the kept current is a few
 picoamperes, and the model's cutoff is the higher one there at every corner. The cause has
@@ -282,11 +302,12 @@ The card holds the coefficients of one corner, fitted at that corner's temperatu
 model's thermal voltage follows the simulator's temperature, so keep to the card's corner.
 The model assumes the 50 nA reference. It makes no junction leakage beyond the fitted
 ileak, and its noise is fitted at the 50 Hz setting. If you simulate the transistor netlists
-in your own deck rather than the model, note that the coarse string's res_xhigh_po can
-overflow on ngspice's first Newton step ("out of range for ^"), and `.option noopiter`
-avoids it. Without the option, the power bench printed that error at tt and the reach
-bench at none of the four locked corners (`make first-newton`,
-`runs/first_newton/summary.txt`).
+in your own deck rather than the model, `.option noopiter` is no longer needed: on the string
+that ran from vdd to vss, ngspice's first Newton step overflowed in its res_xhigh_po and the
+power bench printed "out of range for ^" at tt, while with the string held from vdd the reach
+and power benches without the option print no such error at the four locked corners (`make
+first-newton`, `runs/first_newton/summary.txt`). The benches keep the option. A deck of its
+own is not a bench, so a first Newton step that overflows there is still possible.
 
 ## Tuning
 
@@ -304,21 +325,21 @@ It loads the corner's card from `runs/model/`, runs the compiled model in the be
    target in log frequency, a tie going to the lower code;
 3. the fine code nearest the target in log frequency, a tie going to the higher code.
 
-For 37 Hz at tt it prints `select 1 (50 pF), coarse 30, fine 14, model cutoff 37.179 Hz
-(+0.48 %)`. A target outside the corner's range is refused with the range (0.1205 Hz to
-18711 Hz at tt), and so is a target or corner that cannot be read (`make tune-record`,
+For 37 Hz at tt it prints `select 1 (50 pF), coarse 30, fine 16, model cutoff 36.639 Hz
+(−0.97 %)`. A target outside the corner's range is refused with the range (0.1047 Hz to
+18683 Hz at tt), and so is a target or corner that cannot be read (`make tune-record`,
 `runs/tune/targets.txt`). The 500 Hz crossover (figures from the model's code maps,
 `runs/model/codemap_CORNER.csv`) keeps the 50 pF bank, with its lower noise, up to where its
-highest cutoff (1.44 kHz at ss_hot, its lowest corner) still leaves a margin of 2.9 times,
-keeps the 5 pF bank's lowest cutoff (2.6 Hz at ss_hot) far below it, and puts the 1 kHz
+highest cutoff (1.41 kHz at ss_cold, its lowest corner) still leaves a margin of 2.8 times,
+keeps the 5 pF bank's lowest cutoff (at most 1.1 Hz, at ff_hot) far below it, and puts the 1 kHz
 setting on 5 pF, as the specification's offset row states it. Two rows of `signoff run`
 judge the routine at each corner (`runs/model/bench_CORNER.txt`):
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| Largest step between adjacent cutoffs that the routine can give, 1 Hz to 10 kHz (tuning_step) | at most 5 % | 2.56 % | 1.98 % | 2.56 % | 1.95 % |
-| The same over the whole reach (step_reach_pct, not judged) | | 3.65 % | 5.17 % | 3.74 % | 2.66 % |
-| Worst error of the transistors, extracted core, at the routine's triples for 1, 3, 10, 30, 50, 100, 300 Hz, 1, 3 and 10 kHz (tuning_error) | at most 5 % | 1.34 % | 1.92 % | 1.31 % | 1.09 % |
+| Largest step between adjacent cutoffs that the routine can give, 1 Hz to 10 kHz (tuning_step) | at most 5 % | 2.62 % | 1.95 % | 2.71 % | 2.01 % |
+| The same over the whole reach (step_reach_pct, not judged) | | 3.64 % | 5.06 % | 3.92 % | 2.45 % |
+| Worst error of the transistors, extracted core, at the routine's triples for 1, 3, 10, 30, 50, 100, 300 Hz, 1, 3 and 10 kHz (tuning_error) | at most 5 % | 1.22 % | 1.95 % | 1.47 % | 1.06 % |
 
 The step is taken over the model's full code map, with the 50 pF cutoffs below the
 crossover and the 5 pF cutoffs from it up, from the cutoff at or below 1 Hz to the one at or
@@ -326,41 +347,42 @@ above 10 kHz. At the bottom of the reach at ss_cold only coarse 0 and 1 overlap,
 steps of coarse 0 grow to 5.2 % at 0.1 Hz. The routine works within one coarse code, so its
 own rounding is at most half of that code's fine step, not half of the step in the table
 (the largest fine step on the model's code map at tt is 4.1 %). The worst
-targets are 50 Hz at tt, 1 kHz at ss_cold, 3 kHz at ss_hot and 1 Hz at ff_hot. `make
+targets are 100 Hz at tt, 3 Hz at ss_cold, 1 kHz at ss_hot and 10 Hz at ff_hot. `make
 tune-record` runs the routine at the four corners for 13 targets and two refused ones
 (`runs/tune/targets.txt`).
 
 An earlier routine took the lowest coarse code whose fine range holds the target. That put
 targets in the top fine codes of a coarse code, where the fine steps are widest, as at
 ss_hot, where 7.3 Hz landed on coarse 14, fine 30, at −1.43 %. The middle rule puts it on
-coarse 17, fine 16, at −1.27 %. `make tune-compare` runs both rules on the model's code maps
-and reads the transistors at each rule's triples from the model bench records before and
-after the change (`runs/tune/rules.txt`):
+coarse 17, fine 16, at −1.27 % (both on the string that then ran from vdd to vss). `make
+tune-compare` runs both rules on today's model code maps, and reads the transistors at the
+old rule's triples from the model bench records of commit 22d3228, made on the string that ran
+from vdd to vss, and at the middle rule's from today's records (`runs/tune/rules.txt`):
 
 | Worst error against the target | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| Model, the ten bench targets, lowest coarse code | 1.71 % | 1.65 % | 1.58 % | 1.06 % |
-| Model, the ten bench targets, middle rule | 1.33 % | 1.89 % | 1.33 % | 1.00 % |
-| Model, 801 targets from 1 Hz to 10 kHz, lowest coarse code | 1.78 % | 2.18 % | 1.86 % | 1.32 % |
-| Model, 801 targets from 1 Hz to 10 kHz, middle rule | 1.67 % | 2.27 % | 1.62 % | 1.13 % |
-| Transistors, the ten bench targets, lowest coarse code | 1.78 % | 2.09 % | 2.16 % | 1.63 % |
-| Transistors, the ten bench targets, middle rule (tuning_error) | 1.34 % | 1.92 % | 1.31 % | 1.09 % |
+| Model, the ten bench targets, lowest coarse code | 1.44 % | 1.89 % | 1.78 % | 0.96 % |
+| Model, the ten bench targets, middle rule | 1.29 % | 2.17 % | 1.11 % | 1.03 % |
+| Model, 801 targets from 1 Hz to 10 kHz, lowest coarse code | 1.70 % | 2.20 % | 1.82 % | 1.24 % |
+| Model, 801 targets from 1 Hz to 10 kHz, middle rule | 1.68 % | 2.27 % | 1.62 % | 1.12 % |
+| Transistors, the ten bench targets, lowest coarse code, string from vdd to vss | 1.78 % | 2.09 % | 2.16 % | 1.63 % |
+| Transistors, the ten bench targets, middle rule (tuning_error) | 1.22 % | 1.95 % | 1.47 % | 1.06 % |
 
-The middle rule lowers the worst error at tt, ss_hot and ff_hot. At ss_cold the model's own
-worst error rises by 0.1 to 0.24 points, because there the lowest fine codes have the widest
-steps (4.2 to 4.4 % against 3.8 to 4.0 % in the middle of the range), while the transistors'
-worst error still falls.
+On the model the middle rule lowers the worst error at tt and ss_hot. At ss_cold the model's
+own worst error rises by 0.07 to 0.28 points, because there the lowest fine codes have the
+widest steps, and at ff_hot it rises by 0.07 points over the bench targets. The transistors'
+worst error is lower at every corner, but that row also compares two strings.
 
-At tt the routine no longer gives the committed settings' codes. For 1 Hz, 50 Hz and 1 kHz
-it picks coarse 9 and fine 14, coarse 32 and fine 14, and coarse 38 and fine 17, where the
-committed settings, chosen on the code map with fine 31 first, hold coarse 6, 29 and 35 with
-fine 30, 28 and 30. The settings stay as they are, because every bench and record uses them.
+At tt the routine does not give the committed settings' codes. For 1 Hz, 50 Hz and 1 kHz
+it picks coarse 9 and fine 18, coarse 32 and fine 16, and coarse 39 and fine 14, where the
+committed settings, chosen on the code map with fine 31 first, hold coarse 7, 30 and 36 with
+fine 29, 26 and 27. The settings stay as they are, because every bench and record uses them.
 
 ## Long records through the model
 
 `make spectra` (`tools/spectra.py`) runs the records that the transistors cannot run in CI
 through the compiled model at each corner's card, at the three settings, in the bench
-fixture, and records them in `runs/spectra/` (23 s on 6 workers):
+fixture, and records them in `runs/spectra/` (90 s on 2 workers):
 
 - THD against input amplitude at fin = fc/5, with 64 periods analysed after 4 to settle and
   128 points a period, at the 28 amplitudes from 0.2 to 1.6 Vpp of the thd bench's reference
@@ -373,24 +395,26 @@ fixture, and records them in `runs/spectra/` (23 s on 6 workers):
 
 | Figure (runs/spectra/summary.txt) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| 1 % THD input, 1 Hz setting | 0.703 Vpp | 0.710 Vpp | 0.659 Vpp | 0.665 Vpp |
-| 1 % THD input, 50 Hz setting | 0.701 Vpp | 0.708 Vpp | 0.658 Vpp | 0.664 Vpp |
-| 1 % THD input, 1 kHz setting | 0.698 Vpp | 0.705 Vpp | 0.655 Vpp | 0.662 Vpp |
-| Lock-in DC error, 1 Hz setting | +1.49 mV | +1.68 mV | +0.85 mV | +1.51 mV |
-| Lock-in DC error, 50 Hz setting | +1.54 mV | +1.72 mV | +1.02 mV | +1.75 mV |
-| Lock-in DC error, 1 kHz setting | +1.89 mV | +1.97 mV | +1.30 mV | +2.11 mV |
-| Lock-in ripple attenuation, 1 Hz setting | 20.7 dB | 19.3 dB | 13.7 dB | 19.1 dB |
-| Lock-in settling to 1 mV, 1 Hz setting | 1.04 s | 0.90 s | 0.48 s | 0.88 s |
+| 1 % THD input, 1 Hz setting | 0.703 Vpp | 0.711 Vpp | 0.645 Vpp | 0.654 Vpp |
+| 1 % THD input, 50 Hz setting | 0.701 Vpp | 0.709 Vpp | 0.644 Vpp | 0.653 Vpp |
+| 1 % THD input, 1 kHz setting | 0.698 Vpp | 0.706 Vpp | 0.643 Vpp | 0.652 Vpp |
+| Lock-in DC error, 1 Hz setting | +1.47 mV | +1.66 mV | +0.86 mV | +1.48 mV |
+| Lock-in DC error, 50 Hz setting | +1.52 mV | +1.70 mV | +1.00 mV | +1.73 mV |
+| Lock-in DC error, 1 kHz setting | +1.86 mV | +1.94 mV | +1.27 mV | +2.11 mV |
+| Lock-in ripple attenuation, 1 Hz setting | 20.5 dB | 19.3 dB | 19.9 dB | 20.6 dB |
+| Lock-in settling to 1 mV, 1 Hz setting | 1.02 s | 0.90 s | 0.94 s | 1.03 s |
 
 The model's THD was checked once against the transistors' thd bench at tt and the 50 Hz
 setting (`make thd-reference`, `runs/thd/reference_tt.txt`, extracted core, 0.01 Vpp steps,
-3 periods to settle and 5 analysed). The model's 1 % point is 0.701 Vpp against 0.720 Vpp,
-2.5 % lower. Its THD is 1.05 times the transistors' at 0.2 Vpp (0.036 against 0.034 %), up
-to 1.35 times between 0.6 and 0.7 Vpp, and 0.86 times at 1.6 Vpp (14.8 against 17.3 %). At
-the 1 Hz setting the transistors' rectified bench gives a DC error of 1.24 mV at tt, and the
-model 1.49 mV with the carrier started from 0.2 V instead of a power-up. The ripple
-attenuation of the model at ss_hot (13.7 dB) is low for the same reason as the transistors'
-ripple row there: the 1 Hz setting sits at 2.2 Hz at that corner.
+3 periods to settle and 5 analysed), a run made on the string that ran from vdd to vss and at
+that string's 50 Hz setting (coarse 29, fine 28). Against it, the model's 1 % point is
+0.701 Vpp against 0.720 Vpp, 2.6 % lower. Its THD is 1.05 times the transistors' at 0.2 Vpp
+(0.036 against 0.034 %), up to 1.35 times between 0.6 and 0.7 Vpp, and 0.86 times at
+1.6 Vpp (14.8 against 17.3 %). The thd bench of `make` gives 0.718 Vpp at the held string's
+50 Hz setting. At the 1 Hz setting the transistors' rectified bench gives a DC error of
+1.43 mV at tt, and the model 1.47 mV with the carrier started from 0.2 V instead of a
+power-up. The 1 Hz setting now lies between 1.00 and 1.15 Hz at the four corners, so the
+model's ripple attenuation at ss_hot (19.9 dB) no longer falls as it did at 2.2 Hz.
 
 ## Layout of the OTA core
 
@@ -511,29 +535,36 @@ offset bench and the short benches, so it sets the wall time. Each bench's log a
 `signoff sim` folder, and the bench times (`bench_times_tt.csv`), go to `build/results/tt/`.
 `make corners` writes the same under `build/results/CORNER/`.
 
-Other targets record longer runs under `runs/`:
+Other targets record longer runs under `runs/`. Some records were made before the coarse
+string was held from vdd and have not been run again since: `runs/r2/` (`make dc-sweep`),
+`runs/thd/reference_tt.txt` (`make thd-reference`), `runs/noise_replica/`, `runs/held/`,
+`runs/degeneration/`, `runs/gmid/` and `runs/layout/` (the drawn core did not change).
+Their figures hold for the string that ran from vdd to vss.
 
 | Target | Run | Where |
 |---|---|---|
 | `make gmid` | gm/ID tables of nfet_01v8 and pfet_01v8 | `runs/gmid/` |
-| `make codemap` | cutoff over every coarse code at fine 0, 15 and 31, and every fine code at coarse 0, 21, 42 and 63, both loads, tt (about 7 min on 7 cores) | `runs/codemap/` |
+| `make codemap` | cutoff over every coarse code at fine 0, 15 and 31, and every fine code at coarse 0, 21, 42 and 63, both loads, tt (about 17 min on 7 cores) | `runs/codemap/` |
 | `make settings` | the three settings from the code map | `benches/settings.spice` |
 | `make fine-range` | every fine code at coarse 21 at ss_cold and ff_hot | `runs/codemap/` |
 | `make corners` | every bench at ss_cold, ss_hot and ff_hot, one corner after another (about 47 min on 3 cores) | `runs/corners/` |
 | `make crossings` | chosen benches, a headroom bench and the fine range at the four crossings (about 11 min on 6 cores) | `runs/crossings/` |
 | `make thd-reference` | the thd bench with 0.01 Vpp steps and longer records, tt (about 12 min on 1 core) | `runs/thd/` |
 | `make degeneration-models` | one degeneration piece under res_high_po and res_high_po_0p35, in the kit's ngspice library and in the combined model set that `signoff` uses, tt | `runs/degeneration/` |
-| `make noise-replica` | the noise bench with the coarse string as plain resistors, tt | `runs/noise_replica/` |
+| `make noise-replica` | the noise bench with the coarse string as plain resistors, tt; made on the string that ran from vdd to vss, and it refuses today's string (run it in a worktree at commit 3e32df7) | `runs/noise_replica/` |
 | `make dc-sweep` | vin from 0.2 to 0.6 V at the 1 Hz setting and code 0, with vout − vin, the sink diode and the input tail | `runs/r2/` |
 | `make model` | the compiled model | `build/model/artle.osdi` |
 | `make model-record` | the model bench and model_budget at the four locked corners, with each corner's card and full code map from the model | `runs/model/` |
 | `make tune TARGET=HZ CORNER=tt` | the code triple for a target cutoff from a corner's recorded card | printed |
 | `make tune-record` | the tuning routine at the four corners for 13 targets and two out of range | `runs/tune/` |
-| `make tune-compare` | the tuning routine's earlier rule and its middle rule on the model's code maps, with the transistors' errors from the model bench records before and after the change | `runs/tune/rules.txt` |
+| `make tune-compare` | the tuning routine's earlier rule and its middle rule on the model's code maps, with the transistors' errors from the model bench records of commit 22d3228 and of today | `runs/tune/rules.txt` |
 | `make spectra` | THD against amplitude and the rectified lock-in case through the model, four corners, three settings | `runs/spectra/` |
 | `make system` | supply rejection, step settling and the DC error over the input range on the transistors, four corners (about 9 min on 2 cores) | `runs/system/` |
-| `make spread` | each setting's cutoff at 1.7 and 1.9 V and at 0 and 70 C, and the 1 Hz setting from 0 to 70 C at three supplies, four corners (18 min on 2 cores) | `runs/spread/` |
-| `make held-law` | the OTA's kept share at 0, 27 and 70 C and the spread bench with the coarse string hung from vdd on ideal feeds, tt, a diagnostic (about 20 min on 2 cores) | `runs/held/` |
+| `make spread` | each setting's cutoff at 1.7 and 1.9 V and at 0 and 70 C, and the 1 Hz setting from 0 to 70 C at three supplies, four corners (about 9 min on 4 cores) | `runs/spread/` |
+| `make plain-string` | the spread bench at tt with the string's resistors plain and carrying the kit body's tc1 and tc2 (about 4 min on 1 core) | `runs/spread/plain_tempco_tt.txt` |
+| `make string-mismatch` | the coarse DAC and its string bias with the kit's mismatch models, 30 samples at tt | `runs/spread/string_mismatch_tt.txt` |
+| `make headroom-range` | the headroom bench at tt, ss and ff, 1.7 and 1.9 V, 0 and 70 C, with vdd − Vc and vcasp | `runs/crossings/headroom_range.txt` |
+| `make held-law` | the OTA's kept share at 0, 27 and 70 C and the spread bench with the coarse string hung from vdd on ideal feeds, tt, a diagnostic (about 20 min on 2 cores); made on the string that ran from vdd to vss, and it refuses today's tree (run it in a worktree at commit 3e32df7) | `runs/held/` |
 | `make first-newton` | the reach and power benches without `noopiter`, four corners | `runs/first_newton/` |
 | `make figures-record` | the gain, noise and offset benches at tt for the datasheet's curves (about 6.5 min on 2 cores) | `runs/figures/` |
 | `make figures` | the datasheet's curves from the records | `doc/*.png` |

@@ -1,7 +1,7 @@
 # ARTLE tunable low-pass filter
 
 ARTLE is a first-order Gm-C low-pass filter on SKY130 (sky130A) whose cutoff you set by pins
-from about 0.1 Hz to about 19 kHz. It runs on one 1.7 to 1.9 V supply at about 4 uW and
+from about 0.1 Hz to about 19 kHz. It runs on one 1.7 to 1.9 V supply at about 2.6 uW and
 keeps its core bias fixed at every code, so offset, noise and swing at a 1 Hz cutoff are
 those of a normally biased OTA. A degenerated OTA in unity feedback charges a 5 or 50 pF MIM
 bank. A 6-bit coarse code steers a share of each PMOS output mirror away from the load, and
@@ -23,13 +23,14 @@ that needs a programmable bandwidth from below 1 Hz to the audio range.
 
 ## Features
 
-- Cutoff from 0.12 Hz to 18.7 kHz at tt, and at most 0.35 Hz and at least 14.7 kHz at every
+- Cutoff from 0.11 Hz to 18.7 kHz at tt, and at most 0.16 Hz and at least 13.8 kHz at every
   locked corner, by a 6-bit coarse code, a 5-bit fine code and a 5 or 50 pF bank
-- Adjacent cutoffs at most 2.6 % apart from 1 Hz to 10 kHz at every corner
-- Fixed core bias of 50 nA from one reference pin, 3.5 to 4.8 uW
-- 32 to 35 uVrms of input-referred noise from 10 mHz to 10 kHz at the 50 Hz setting
+- Adjacent cutoffs at most 2.8 % apart from 1 Hz to 10 kHz at every corner
+- A code's cutoff within 1 % over 1.7 to 1.9 V and within 8 % over 0 to 70 C at every corner
+- Fixed core bias of 50 nA from one reference pin, 2.4 to 2.9 uW
+- 34 to 37 uVrms of input-referred noise from 10 mHz to 10 kHz at the 50 Hz setting
 - 0.69 to 0.72 Vpp input for 1 % THD at the 50 Hz setting, and 77 to 78 dB of dynamic range
-- 2.0 mV offset sigma untrimmed
+- 2.5 mV offset sigma untrimmed at tt
 - No logic and no clock: codes are static pins
 - A Verilog-A model fitted at each corner and a tuning routine that picks the codes for a
   target cutoff
@@ -42,23 +43,33 @@ their runs.
 ```
                  ibias (50 nA drawn from the pin, on the PMOS diode in artle_bias)
                           |
-                          +-------------------------------------+ ibias, as vbp
-                          |                                     |
-                    +------------+  vt1, vbn (fine string bias) |
-                    | artle_bias |-------------------------+    |
-                    +------------+                         |    |
- coarse[5:0] --> +------------------+  vkeep, vdump, vcasp |    |
-                 | artle_coarse_dac |----------------+     |    |
-                 +------------------+                |     |    |
- fine[4:0] ----> +------------------+  vt2 below vt1 |     |    |
-                 | artle_fine_dac   |----------+     |     |    |
-                 +------------------+          v     v     v    v
- vin (10 kohm source) --------------------> inp +----------------+
-                                       +--> inn |   artle_ota    |out--+--> vout (2 pF ADC load)
-                                       |        +----------------+     |
-                                       +-------------------------------+
+                          +-------------------------------------------+ ibias, as vbp
+                          |                                           |
+                    +------------+  vt1, vbn (fine string bias), vcasp|
+                    | artle_bias |-------------------------------+    |
+                    +------------+                               |    |
+                          | ibias, vt1                           |    |
+                 +-------------------+  vsink, vsource           |    |
+                 | artle_string_bias |---------+                 |    |
+                 +-------------------+         v                 |    |
+ coarse[5:0] --> +------------------+  vkeep, vdump (below vdd)  |    |
+                 | artle_coarse_dac |----------------+           |    |
+                 +------------------+                |           |    |
+ fine[4:0] ----> +------------------+  vt2 below vt1 |           |    |
+                 | artle_fine_dac   |----------+     |           |    |
+                 +------------------+          v     v           v    v
+ vin (10 kohm source) --------------------> inp +----------------------+
+                                       +--> inn |      artle_ota       |out--+--> vout (2 pF ADC load)
+                                       |        +----------------------+     |
+                                       +-------------------------------------+
  csel ------------------------------------> artle_cap_bank (5 pF, plus 45 pF by a transmission gate) on vout
 ```
+
+The coarse DAC's string hangs from vdd under a PMOS replica of the mirror and steering devices
+above the steering gates, and `artle_string_bias` feeds it from a PTAT loop and a flat lvt
+branch, each a transistor voltage over a resistor of the string's own type. A code therefore
+keeps its cutoff over the supply and temperature range (Cutoff over supply and temperature).
+The string bias is a self-biased loop with its own start-up.
 
 ## Pins
 
@@ -118,8 +129,9 @@ specification's limit, where it has one. The three settings are the committed co
 The cutoffs are those of the gain bench at tt (`make figures-record`,
 `runs/figures/responses_tt.csv`).
 
-The settings hold their codes at every corner, so their cutoffs move with the corner (the
-1 Hz setting gives 2.2 Hz at ss_hot). The four tables are written by `tools/datasheet.py`
+The settings hold their codes at every corner, so their cutoffs move with the process (the
+1 Hz setting gives 1.00 to 1.15 Hz and the 1 kHz setting 874 to 1022 Hz over the four corners,
+gain bench of `make` and `make corners`). The four tables are written by `tools/datasheet.py`
 (`make datasheet`) from the records named in their source columns, and a test fails when
 they differ from those records.
 
@@ -128,21 +140,21 @@ they differ from those records.
 <!-- table characteristics: generated by tools/datasheet.py from the records it names; run make datasheet -->
 | Parameter | Conditions | Min | Typ (tt) | Max | Unit | Specification | Source |
 |---|---|---|---|---|---|---|---|
-| Lowest cutoff | 50 pF, coarse 0, fine 0 | 0.0957 | 0.122 | 0.345 | Hz | at most 1 Hz | transistors, extracted core |
-| Highest cutoff | 5 pF, coarse 63, fine 31 | 14.7 | 18.7 | 24.6 | kHz | at least 10 kHz | transistors, extracted core |
-| Passband gain error | 1 Hz setting, at fc/100 | −0.0239 | −0.0164 | −0.00972 | dB | within ±0.5 dB | transistors, extracted core |
-| Passband gain error | 50 Hz setting, at fc/100 | −0.00719 | −0.00636 | −0.00585 | dB | within ±0.5 dB | transistors, extracted core |
-| Passband gain error | 1 kHz setting, at fc/100 | −0.00701 | −0.00601 | −0.00534 | dB | within ±0.5 dB | transistors, extracted core |
-| Output offset, sigma | 1 Hz setting, 30 mismatch samples | 1.88 | 2.03 | 2.23 | mV | at most 3 mV at tt | transistors, extracted core |
-| Output offset, sigma | 1 kHz setting, 30 mismatch samples | 1.83 | 2.01 | 2.21 | mV | at most 3 mV at tt | transistors, extracted core |
-| Input for 1 % THD | 50 Hz setting, fin = fc/5, about 0.4 V | 0.688 | 0.720 | 0.724 | Vpp | at least 0.4 Vpp | transistors, extracted core |
-| Input-referred noise | 10 mHz to 10 kHz, 50 Hz setting | 32.1 | 32.1 | 34.7 | uVrms | at most 200 uVrms | transistors, extracted core |
-| Dynamic range | 1 % THD rms over noise, 50 Hz setting | 76.9 | 78.0 | 78.0 | dB | at least 70 dB (stretch) | transistors, extracted core |
-| Supply power | worst code | 3.50 | 4.06 | 4.78 | uW | at most 10 uW at tt | transistors, extracted core |
-| Ripple attenuation | 1 Hz setting, 100 mVpp at 10 Hz on 0.45 V | 13.5 | 20.3 | 20.3 | dB | at least 17 dB at tt | transistors, extracted core |
-| DC error after power-up | 1 Hz setting, vout − vin means | −0.750 | −0.0942 | −0.0858 | mV | within ±5 mV | transistors, extracted core |
-| DC error, rectified input | 1 Hz setting, 0.2 V + 0.4 V · abs(sin) at 5 Hz | 0.402 | 1.24 | 1.24 | mV | within ±5 mV | transistors, extracted core |
-| Loop phase margin | highest cutoff, 5 pF | 67.4 | 72.7 | 76.2 | deg | at least 60 deg | transistors, extracted core |
+| Lowest cutoff | 50 pF, coarse 0, fine 0 | 0.0836 | 0.106 | 0.154 | Hz | at most 1 Hz | transistors, extracted core |
+| Highest cutoff | 5 pF, coarse 63, fine 31 | 13.8 | 18.7 | 26.8 | kHz | at least 10 kHz | transistors, extracted core |
+| Passband gain error | 1 Hz setting, at fc/100 | −0.0273 | −0.0164 | −0.0113 | dB | within ±0.5 dB | transistors, extracted core |
+| Passband gain error | 50 Hz setting, at fc/100 | −0.00752 | −0.00657 | −0.00598 | dB | within ±0.5 dB | transistors, extracted core |
+| Passband gain error | 1 kHz setting, at fc/100 | −0.00753 | −0.00637 | −0.00556 | dB | within ±0.5 dB | transistors, extracted core |
+| Output offset, sigma | 1 Hz setting, 30 mismatch samples | 2.28 | 2.48 | 2.72 | mV | at most 3 mV at tt | transistors, extracted core |
+| Output offset, sigma | 1 kHz setting, 30 mismatch samples | 2.26 | 2.52 | 2.79 | mV | at most 3 mV at tt | transistors, extracted core |
+| Input for 1 % THD | 50 Hz setting, fin = fc/5, about 0.4 V | 0.688 | 0.718 | 0.722 | Vpp | at least 0.4 Vpp | transistors, extracted core |
+| Input-referred noise | 10 mHz to 10 kHz, 50 Hz setting | 33.7 | 33.7 | 36.1 | uVrms | at most 200 uVrms | transistors, extracted core |
+| Dynamic range | 1 % THD rms over noise, 50 Hz setting | 76.6 | 77.5 | 77.5 | dB | at least 70 dB (stretch) | transistors, extracted core |
+| Supply power | worst code | 2.37 | 2.60 | 2.89 | uW | at most 10 uW at tt | transistors, extracted core |
+| Ripple attenuation | 1 Hz setting, 100 mVpp at 10 Hz on 0.45 V | 19.0 | 20.2 | 20.2 | dB | at least 17 dB at tt | transistors, extracted core |
+| DC error after power-up | 1 Hz setting, vout − vin means | −0.885 | −0.113 | −0.0984 | mV | within ±5 mV | transistors, extracted core |
+| DC error, rectified input | 1 Hz setting, 0.2 V + 0.4 V · abs(sin) at 5 Hz | 0.245 | 1.43 | 1.43 | mV | within ±5 mV | transistors, extracted core |
+| Loop phase margin | highest cutoff, 5 pF | 66.0 | 72.6 | 76.9 | deg | at least 60 deg | transistors, extracted core |
 
 The figures of this table come from `make` at tt and `make corners` at the other corners (runs/typical/results_tt.csv, runs/corners/results_CORNER.csv).
 <!-- end of table characteristics -->
@@ -157,52 +169,55 @@ of its final value.
 <!-- table system: generated by tools/datasheet.py from the records it names; run make datasheet -->
 | Parameter | Conditions | Min | Typ (tt) | Max | Unit | Specification | Source |
 |---|---|---|---|---|---|---|---|
-| Supply rejection | 1 Hz setting, at DC | 56.6 | 56.6 | 66.5 | dB |  | transistors, extracted core |
-| Supply rejection | 1 Hz setting, at 50 Hz | 50.5 | 50.5 | 53.7 | dB |  | transistors, extracted core |
-| Supply rejection | 1 Hz setting, at 1 kHz | 44.9 | 45.7 | 45.9 | dB |  | transistors, extracted core |
-| Supply rejection | 50 Hz setting, at DC | 80.7 | 87.2 | 87.2 | dB |  | transistors, extracted core |
-| Supply rejection | 50 Hz setting, at 50 Hz | 61.5 | 64.9 | 69.6 | dB |  | transistors, extracted core |
-| Supply rejection | 50 Hz setting, at 1 kHz | 52.8 | 55.1 | 58.4 | dB |  | transistors, extracted core |
-| Supply rejection | 1 kHz setting, at DC | 84.1 | 86.7 | 88.9 | dB |  | transistors, extracted core |
-| Supply rejection | 1 kHz setting, at 50 Hz | 72.9 | 81.2 | 81.2 | dB |  | transistors, extracted core |
-| Supply rejection | 1 kHz setting, at 1 kHz | 44.8 | 48.1 | 50.7 | dB |  | transistors, extracted core |
-| DC error, vout − vin | lowest code (0, 0, 50 pF), vin 0.2 to 0.6 V, worst | −4.26 | 5.21 | 5.21 | mV |  | transistors, extracted core |
-| DC error, vout − vin | 1 Hz setting, vin 0.2 to 0.6 V, worst | −0.930 | 0.774 | 0.774 | mV |  | transistors, extracted core |
-| Settling to 1 % | 1 Hz setting, 0.35 to 0.45 V step | 335 | 750 | 750 | ms |  | transistors, extracted core |
-| Settling to 0.1 % | 1 Hz setting, 0.35 to 0.45 V step | 503 | 1125 | 1125 | ms |  | transistors, extracted core |
-| Settling to 1 % | 50 Hz setting, 0.35 to 0.45 V step | 13.1 | 15.1 | 15.1 | ms |  | transistors, extracted core |
-| Settling to 0.1 % | 50 Hz setting, 0.35 to 0.45 V step | 19.7 | 22.6 | 22.6 | ms |  | transistors, extracted core |
-| Settling to 1 % | 1 kHz setting, 0.35 to 0.45 V step | 0.726 | 0.752 | 0.752 | ms |  | transistors, extracted core |
-| Settling to 0.1 % | 1 kHz setting, 0.35 to 0.45 V step | 1.08 | 1.12 | 1.12 | ms |  | transistors, extracted core |
+| Supply rejection | 1 Hz setting, at DC | 53.1 | 59.5 | 67.9 | dB |  | transistors, extracted core |
+| Supply rejection | 1 Hz setting, at 50 Hz | 46.4 | 47.1 | 48.5 | dB |  | transistors, extracted core |
+| Supply rejection | 1 Hz setting, at 1 kHz | 44.5 | 45.1 | 45.6 | dB |  | transistors, extracted core |
+| Supply rejection | 50 Hz setting, at DC | 87.0 | 92.6 | 99.2 | dB |  | transistors, extracted core |
+| Supply rejection | 50 Hz setting, at 50 Hz | 50.6 | 51.1 | 51.7 | dB |  | transistors, extracted core |
+| Supply rejection | 50 Hz setting, at 1 kHz | 48.0 | 49.1 | 50.4 | dB |  | transistors, extracted core |
+| Supply rejection | 1 kHz setting, at DC | 95.0 | 99.6 | 107 | dB |  | transistors, extracted core |
+| Supply rejection | 1 kHz setting, at 50 Hz | 56.1 | 56.3 | 56.3 | dB |  | transistors, extracted core |
+| Supply rejection | 1 kHz setting, at 1 kHz | 33.5 | 33.9 | 34.4 | dB |  | transistors, extracted core |
+| DC error, vout − vin | lowest code (0, 0, 50 pF), vin 0.2 to 0.6 V, worst | −6.18 | 5.95 | 5.95 | mV |  | transistors, extracted core |
+| DC error, vout − vin | 1 Hz setting, vin 0.2 to 0.6 V, worst | −1.07 | 0.766 | 0.766 | mV |  | transistors, extracted core |
+| Settling to 1 % | 1 Hz setting, 0.35 to 0.45 V step | 643 | 736 | 737 | ms |  | transistors, extracted core |
+| Settling to 0.1 % | 1 Hz setting, 0.35 to 0.45 V step | 963 | 1103 | 1105 | ms |  | transistors, extracted core |
+| Settling to 1 % | 50 Hz setting, 0.35 to 0.45 V step | 14.3 | 14.8 | 16.7 | ms |  | transistors, extracted core |
+| Settling to 0.1 % | 50 Hz setting, 0.35 to 0.45 V step | 21.5 | 22.1 | 25.0 | ms |  | transistors, extracted core |
+| Settling to 1 % | 1 kHz setting, 0.35 to 0.45 V step | 0.723 | 0.762 | 0.848 | ms |  | transistors, extracted core |
+| Settling to 0.1 % | 1 kHz setting, 0.35 to 0.45 V step | 1.07 | 1.13 | 1.26 | ms |  | transistors, extracted core |
 
 The figures of this table come from `make system` (runs/system/system.csv).
 <!-- end of table system -->
 
 ### Cutoff over supply and temperature
 
-A code holds its cutoff at the supply and temperature where you choose it, but not yet over
-the whole operating range, because the coarse DAC's string runs from vdd to vss and its
-steps scale with the supply. The table gives the change of each setting's cutoff at one end
-of the range against its value at 1.8 V and 27 C, at the process and passives of each corner.
-At a supply of 1.7 V the cutoffs rise by 21 to 73 %, and the 1 Hz setting also rises by 63 %
-at 70 C. Until the string is referred to vdd, choose the codes at the supply and temperature
-where you use the filter, or tune in the system.
+A code holds the cutoff you choose at 1.8 V and 27 C over the whole operating range. The
+coarse DAC's string hangs from vdd, so the steering gates keep their place below the supply,
+and its currents are transistor voltages over resistors of its own type, so the tap pitch
+does not follow the resistor's sheet value or temperature coefficient. The pitch moves by 0.58
+of a PTAT step about Vgc = 64 mV, the temperature law that the OTA's kept share asks for. The
+table gives the change of each setting's cutoff at one end of the range against its value at
+1.8 V and 27 C, at the process and passives of each corner. The two worst rows are the
+project's spread_vdd and spread_temp rows of the sign-off, at most 10 % and 20 %.
 
 <!-- table spread: generated by tools/datasheet.py from the records it names; run make datasheet -->
 | Parameter | Conditions | Min | Typ (tt) | Max | Unit | Specification | Source |
 |---|---|---|---|---|---|---|---|
-| Cutoff change with supply | 1 Hz setting, 1.7 V against 1.8 V, 27 C | 73.0 | 73.0 | 73.5 | % |  | transistors, extracted core |
-| Cutoff change with supply | 1 Hz setting, 1.9 V against 1.8 V, 27 C | −42.6 | −42.5 | −42.4 | % |  | transistors, extracted core |
-| Cutoff change with temperature | 1 Hz setting, 0 C against 27 C, 1.8 V | −24.2 | −24.2 | −23.9 | % |  | transistors, extracted core |
-| Cutoff change with temperature | 1 Hz setting, 70 C against 27 C, 1.8 V | 62.6 | 62.9 | 63.2 | % |  | transistors, extracted core |
-| Cutoff change with supply | 50 Hz setting, 1.7 V against 1.8 V, 27 C | 29.9 | 30.2 | 30.3 | % |  | transistors, extracted core |
-| Cutoff change with supply | 50 Hz setting, 1.9 V against 1.8 V, 27 C | −23.8 | −23.8 | −23.7 | % |  | transistors, extracted core |
-| Cutoff change with temperature | 50 Hz setting, 0 C against 27 C, 1.8 V | −1.02 | −1.00 | −0.902 | % |  | transistors, extracted core |
-| Cutoff change with temperature | 50 Hz setting, 70 C against 27 C, 1.8 V | 7.89 | 7.95 | 8.14 | % |  | transistors, extracted core |
-| Cutoff change with supply | 1 kHz setting, 1.7 V against 1.8 V, 27 C | 21.1 | 21.1 | 21.5 | % |  | transistors, extracted core |
-| Cutoff change with supply | 1 kHz setting, 1.9 V against 1.8 V, 27 C | −18.1 | −18.0 | −17.8 | % |  | transistors, extracted core |
-| Cutoff change with temperature | 1 kHz setting, 0 C against 27 C, 1.8 V | 0.454 | 0.547 | 0.560 | % |  | transistors, extracted core |
-| Cutoff change with temperature | 1 kHz setting, 70 C against 27 C, 1.8 V | 1.32 | 1.41 | 1.41 | % |  | transistors, extracted core |
+| Cutoff change with supply | 1 Hz setting, 1.7 V against 1.8 V, 27 C | −0.884 | −0.884 | −0.833 | % |  | transistors, extracted core |
+| Cutoff change with supply | 1 Hz setting, 1.9 V against 1.8 V, 27 C | 0.888 | 0.888 | 0.963 | % |  | transistors, extracted core |
+| Cutoff change with temperature | 1 Hz setting, 0 C against 27 C, 1.8 V | 4.91 | 6.02 | 7.79 | % |  | transistors, extracted core |
+| Cutoff change with temperature | 1 Hz setting, 70 C against 27 C, 1.8 V | −0.118 | 2.08 | 4.48 | % |  | transistors, extracted core |
+| Cutoff change with supply | 50 Hz setting, 1.7 V against 1.8 V, 27 C | −0.838 | −0.838 | −0.778 | % |  | transistors, extracted core |
+| Cutoff change with supply | 50 Hz setting, 1.9 V against 1.8 V, 27 C | 0.746 | 0.767 | 0.797 | % |  | transistors, extracted core |
+| Cutoff change with temperature | 50 Hz setting, 0 C against 27 C, 1.8 V | 7.26 | 7.29 | 7.84 | % |  | transistors, extracted core |
+| Cutoff change with temperature | 50 Hz setting, 70 C against 27 C, 1.8 V | −5.71 | −5.65 | −5.21 | % |  | transistors, extracted core |
+| Cutoff change with supply | 1 kHz setting, 1.7 V against 1.8 V, 27 C | −0.890 | −0.890 | −0.820 | % |  | transistors, extracted core |
+| Cutoff change with supply | 1 kHz setting, 1.9 V against 1.8 V, 27 C | 0.772 | 0.845 | 0.845 | % |  | transistors, extracted core |
+| Cutoff change with temperature | 1 kHz setting, 0 C against 27 C, 1.8 V | 2.57 | 3.17 | 3.63 | % |  | transistors, extracted core |
+| Cutoff change with temperature | 1 kHz setting, 70 C against 27 C, 1.8 V | −3.77 | −3.77 | −3.66 | % |  | transistors, extracted core |
+| Worst cutoff change with supply | three settings, 1.7 and 1.9 V against 1.8 V, 27 C | 0.890 | 0.890 | 0.963 | % | at most 10 % | transistors, extracted core |
+| Worst cutoff change with temperature | three settings, 0 and 70 C against 27 C, 1.8 V | 7.29 | 7.29 | 7.84 | % | at most 20 % | transistors, extracted core |
 
 The figures of this table come from `make spread` (runs/spread/spread.csv).
 <!-- end of table spread -->
@@ -212,10 +227,10 @@ The figures of this table come from `make spread` (runs/spread/spread.csv).
 <!-- table model: generated by tools/datasheet.py from the records it names; run make datasheet -->
 | Parameter | Conditions | Min | Typ (tt) | Max | Unit | Specification | Source |
 |---|---|---|---|---|---|---|---|
-| Model cutoff against the transistors | 35 code triples, both loads, worst | 1.72 | 1.89 | 3.07 | % | at most 5 % | model and transistors |
-| Largest step between adjacent cutoffs | tuning routine, 1 Hz to 10 kHz | 1.95 | 2.56 | 2.56 | % | at most 5 % | model |
-| Cutoff error at the routine's codes | ten targets, 1 Hz to 10 kHz, worst | 1.09 | 1.34 | 1.92 | % | at most 5 % | transistors, extracted core |
-| Fine range at coarse 21 | fine 31 over fine 0, smaller of the two loads | 1.94 | 2.72 | 3.81 |  | at least 1.6 | model |
+| Model cutoff against the transistors | 35 code triples, both loads, worst | 1.73 | 1.97 | 3.31 | % | at most 5 % | model and transistors |
+| Largest step between adjacent cutoffs | tuning routine, 1 Hz to 10 kHz | 1.95 | 2.62 | 2.71 | % | at most 5 % | model |
+| Cutoff error at the routine's codes | ten targets, 1 Hz to 10 kHz, worst | 1.06 | 1.22 | 1.95 | % | at most 5 % | transistors, extracted core |
+| Fine range at coarse 21 | fine 31 over fine 0, smaller of the two loads | 1.94 | 2.72 | 3.83 |  | at least 1.6 | model |
 
 The figures of this table come from `make model-record` (runs/model/bench_CORNER.txt).
 <!-- end of table model -->
@@ -233,18 +248,18 @@ is the time until the mean over one ripple period stays within 1 mV of its final
 <!-- table long: generated by tools/datasheet.py from the records it names; run make datasheet -->
 | Parameter | Conditions | Min | Typ (tt) | Max | Unit | Specification | Source |
 |---|---|---|---|---|---|---|---|
-| Input for 1 % THD | 1 Hz setting, fin = fc/5, 64 periods | 0.659 | 0.703 | 0.710 | Vpp |  | model |
-| Input for 1 % THD | 50 Hz setting, fin = fc/5, 64 periods | 0.658 | 0.701 | 0.708 | Vpp |  | model |
-| Input for 1 % THD | 1 kHz setting, fin = fc/5, 64 periods | 0.655 | 0.698 | 0.705 | Vpp |  | model |
-| Lock-in DC error | 1 Hz setting, rectified carrier at 5 × 1 Hz | 0.847 | 1.49 | 1.68 | mV |  | model |
-| Lock-in DC error | 50 Hz setting, rectified carrier at 5 × 50 Hz | 1.02 | 1.54 | 1.75 | mV |  | model |
-| Lock-in DC error | 1 kHz setting, rectified carrier at 5 × 1 kHz | 1.30 | 1.89 | 2.11 | mV |  | model |
-| Lock-in ripple attenuation | 1 Hz setting, ripple at 10 × 1 Hz | 13.7 | 20.7 | 20.7 | dB |  | model |
-| Lock-in ripple attenuation | 50 Hz setting, ripple at 10 × 50 Hz | 19.4 | 20.7 | 20.7 | dB |  | model |
-| Lock-in ripple attenuation | 1 kHz setting, ripple at 10 × 1 kHz | 21.8 | 22.8 | 23.3 | dB |  | model |
-| Lock-in settling to 1 mV | 1 Hz setting, from 0.2 V | 483 | 1042 | 1042 | ms |  | model |
-| Lock-in settling to 1 mV | 50 Hz setting, from 0.2 V | 18.0 | 20.9 | 20.9 | ms |  | model |
-| Lock-in settling to 1 mV | 1 kHz setting, from 0.2 V | 1.00 | 1.07 | 1.08 | ms |  | model |
+| Input for 1 % THD | 1 Hz setting, fin = fc/5, 64 periods | 0.645 | 0.703 | 0.711 | Vpp |  | model |
+| Input for 1 % THD | 50 Hz setting, fin = fc/5, 64 periods | 0.644 | 0.701 | 0.709 | Vpp |  | model |
+| Input for 1 % THD | 1 kHz setting, fin = fc/5, 64 periods | 0.643 | 0.698 | 0.705 | Vpp |  | model |
+| Lock-in DC error | 1 Hz setting, rectified carrier at 5 × 1 Hz | 0.860 | 1.47 | 1.66 | mV |  | model |
+| Lock-in DC error | 50 Hz setting, rectified carrier at 5 × 50 Hz | 0.997 | 1.52 | 1.73 | mV |  | model |
+| Lock-in DC error | 1 kHz setting, rectified carrier at 5 × 1 kHz | 1.27 | 1.86 | 2.11 | mV |  | model |
+| Lock-in ripple attenuation | 1 Hz setting, ripple at 10 × 1 Hz | 19.3 | 20.5 | 20.6 | dB |  | model |
+| Lock-in ripple attenuation | 50 Hz setting, ripple at 10 × 50 Hz | 20.3 | 20.5 | 21.5 | dB |  | model |
+| Lock-in ripple attenuation | 1 kHz setting, ripple at 10 × 1 kHz | 22.7 | 22.8 | 23.2 | dB |  | model |
+| Lock-in settling to 1 mV | 1 Hz setting, from 0.2 V | 897 | 1022 | 1031 | ms |  | model |
+| Lock-in settling to 1 mV | 50 Hz setting, from 0.2 V | 20.0 | 20.5 | 22.5 | ms |  | model |
+| Lock-in settling to 1 mV | 1 kHz setting, from 0.2 V | 1.05 | 1.08 | 1.16 | ms |  | model |
 
 The figures of this table come from `make spectra` (runs/spectra/thd.csv and rectified.csv).
 <!-- end of table long -->
@@ -299,16 +314,18 @@ For 37 Hz at tt, run
 
     make tune TARGET=37 CORNER=tt
 
-which prints `select 1 (50 pF), coarse 30, fine 14, model cutoff 37.179 Hz (+0.48 %)`. Set
+which prints `select 1 (50 pF), coarse 30, fine 16, model cutoff 36.639 Hz (−0.97 %)`. Set
 csel to 1, coarse0 to coarse5 to 30 (binary 011110, coarse0 first: 0 1 1 1 1 0) and fine0
-to fine4 to 14 (0 1 1 1 0). A target outside the corner's range is refused with the range.
-On the transistors, the routine's codes land within 1.92 % of the target at every corner for
+to fine4 to 16 (0 0 0 0 1). A target outside the corner's range is refused with the range.
+On the transistors, the routine's codes land within 1.95 % of the target at every corner for
 ten targets from 1 Hz to 10 kHz (the cutoff error row above).
 
-The cutoff of one code moves with process, supply and temperature: at codes 0 with 50 pF it
-lies between 0.096 and 0.345 Hz over the corners, and the 1 Hz setting between 0.98 and
-2.2 Hz. Over the supply alone it moves by up to 73 % (Cutoff over supply and temperature).
-The model tells you where a code lands at a corner, not on your chip. To hold a cutoff on
+The cutoff of one code moves with process: at codes 0 with 50 pF it lies between 0.084 and
+0.154 Hz over the corners, and the 1 Hz setting between 1.00 and 1.15 Hz. Over the supply and
+temperature range at one process it moves by at most 1 % and 8 % (Cutoff over supply and
+temperature), and mismatch in the string bias moves a code by about 2 coarse codes sigma at
+the 1 Hz setting (What was not verified). The model tells you where a code lands at a
+corner, not on your chip. To hold a cutoff on
 silicon, measure it (from the step response, whose 1 % settling takes 4.6 time constants)
 and move the fine code. One fine code moves the
 cutoff by about 3 %, one coarse code by about 20 %.
@@ -329,9 +346,10 @@ cutoff by about 3 %, one coarse code by about 20 %.
   the loads of `runs/model/artle_tt.lib`, 7.3 and 52.3 pF with the 2 pF load).
 - Keep the source below 10 kohm, and draw exactly 50 nA from ibias. The core current, and
   with it every cutoff, scales with the reference.
-- Do not expect a code chosen at one supply to hold its cutoff at another. Until the coarse
-  string is referred to vdd, 1.7 V instead of 1.8 V raises the three settings' cutoffs by
-  21 to 73 % (Cutoff over supply and temperature).
+- Do not expect a code to hold its cutoff from one chip to the next. Supply and temperature
+  move the three settings by at most 1.0 % and 7.8 % (Cutoff over supply and temperature),
+  but process moves them by tens of percent, and mismatch in the string bias moves the 1 Hz
+  setting's Vgc by about 2 coarse codes sigma (What was not verified).
 - Do not leave a code pin floating. It is read against vdd/2 and has no pull.
 
 ## Using the model
@@ -352,20 +370,21 @@ coefficients of one corner (`runs/model/artle_tt.lib`, `artle_ss_cold.lib`,
 simulator at the card's temperature. The model carries the code map, the mirror poles, the
 pair's large-signal curve, the common-mode slope of its transconductance and the sink's
 headroom at low output, the DC gain, offset, supply current and input-referred white and
-flicker noise. Its cutoff is within 3.1 % of the transistors over 35 code triples at every
-corner (`make model-record`), and its THD at the 50 Hz setting is within a factor of 1.35 of the transistors' from
-0.2 to 1.6 Vpp at tt, its 1 % point 0.701 Vpp against 0.720 Vpp (`make spectra`,
-`runs/spectra/summary.txt`). It makes no junction leakage beyond one fitted current, no
+flicker noise. Its cutoff is within 3.4 % of the transistors over 35 code triples at every
+corner (`make model-record`), and its THD at the 50 Hz setting is within a factor of 1.35
+of the transistors' from 0.2 to 1.6 Vpp at tt, its 1 % point 0.701 Vpp against 0.720 Vpp
+(`make spectra`, `runs/spectra/summary.txt`; the transistors' run was made on the string that
+ran from vdd to vss, whose 50 Hz setting was one coarse code lower). It makes no junction leakage beyond one fitted current, no
 mismatch, and no DAC or switch transients, and its noise is fitted at the 50 Hz setting.
 
-If you simulate the transistor netlists in your own deck instead of the model, set
-`.option noopiter`. The coarse string is res_xhigh_po, and ngspice's first Newton step from
-zero can overflow in its body ("Error: ... out of range for ^"). ngspice then finds the
-operating point by gmin stepping, but the run prints the error. Without the option, the
-power bench printed it at tt and the reach bench at none of the four locked corners
-(`make first-newton`, `runs/first_newton/summary.txt`). The option sends every `.op`
-straight to gmin stepping, and it does not cover the first point of a `dc` sweep, so step
-a code with `alter` and one `.op` a code instead.
+If you simulate the transistor netlists in your own deck instead of the model, you no longer
+need `.option noopiter`. With the coarse string held from vdd, the reach and power benches
+run without the option print no overflow at the four locked corners (`make first-newton`,
+`runs/first_newton/summary.txt`), where the string that ran from vdd to vss made the power
+bench print "Error: ... out of range for ^" at tt. The benches keep the option. If your own
+deck prints that error on its first Newton step, set the option: it sends every `.op`
+straight to gmin stepping, but it does not cover the first point of a `dc` sweep, so step a
+code with `alter` and one `.op` a code instead.
 
 ## Layout
 
@@ -383,19 +402,26 @@ above simulates it as Magic extracts it.
 - The bias block, the two DACs and the capacitor bank are not drawn. Their figures come from
   schematics with junction areas and estimated wire loads.
 - `.noise` leaves the body of the coarse string's res_xhigh_po silent, because the kit draws
-  it as a voltage-dependent behavioural resistor. The same string as plain resistors moves
-  the noise row by 0.0004 uVrms at tt (`make noise-replica`, `runs/noise_replica/summary.txt`).
+  it as a voltage-dependent behavioural resistor. On the string that ran from vdd to vss, the
+  same string as plain resistors moved the noise row by 0.0004 uVrms at tt (`make
+  noise-replica`, `runs/noise_replica/summary.txt`). That run has not been repeated on the
+  string held from vdd, whose resistors are 7.7 times larger in all and carry 50 nA.
+- Mismatch in the string bias and the string moves a code's Vgc from chip to chip by
+  5.8 mV sigma at the 1 Hz setting, about 2 coarse codes, and by 3.7 and 3.2 mV at the 50 Hz
+  and 1 kHz settings (30 samples of the DAC and its bias at tt, `make string-mismatch`,
+  `runs/spread/string_mismatch_tt.txt`). The filter's cutoff under mismatch was not run.
+  Calibrate the code on your chip (Setting the cutoff).
 - Offset is taken from 30 mismatch samples. Offset and power are judged at tt alone, as the
   specification states them, and their corner figures are given for information.
 - Two branch margins miss at the crossings of the specification's ranges: the sink output
   cascode drops into triode at the highest code with vout at 0.2 V, and the sink diode sits
-  0.05 mV below 3 UT at code 0 at ff, 1.9 V, 70 C with slow passives (README, Crossings).
-- The stretch row of 1.5 mV offset sigma is missed (2.03 mV).
+  up to 1.15 mV below 3 UT at the ff crossings at 70 C (README, Crossings).
+- The stretch row of 1.5 mV offset sigma is missed (2.52 mV).
 - A code change, a power-down and the bank switch in operation have not been simulated as
   transients.
-- The cutoff over supply and temperature is taken one end at a time, at the process and
-  passives of each corner. The supply and temperature ends together (1.7 V at 70 C, for
-  example) have not been run.
+- The cutoff over supply and temperature is taken one end at a time for the three settings,
+  at the process and passives of each corner. Only the 1 Hz setting is run at both supply
+  ends over 0 to 70 C together (the figure above).
 - The model is compared with the transistors on cutoff at every corner and on THD once, at
   tt and the 50 Hz setting. Its rectified-carrier figures have no transistor run beside
   them except the rectified bench at the 1 Hz setting.

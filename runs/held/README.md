@@ -45,3 +45,12 @@ offset of −0.124 mV/K comes from two ideal sources that move vkeep and vdump b
 opposite senses. The top section stays the kit resistor of today's string. With a PTAT
 current it moves the taps' common level from 0.60 V to 0.71 V at 0 C and 0.43 V at 70 C. The
 common-level rows of `share_tt.txt` show that such a move changes G by at most 3.4 %.
+
+## Rerunning
+
+These records were made on the tree of commit 3e32df7, where the coarse string ran from vdd to
+vss. Since then the string hangs from vdd and its DAC has other ports, so the benches of this
+tree no longer take the netlists that `tools/held_law.py` writes, and the tool stops with a
+message that says so. It reads the string generator of that commit from git for its netlist
+builders, which its tests still cover. To rerun the diagnostics, check out a worktree at
+3e32df7 and run `make held-law` there.
