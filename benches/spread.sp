@@ -14,9 +14,10 @@
 .csparam select_1khz={select_1khz}
 
 * Supply, source and filter
-* The bench sets its own supply and temperature, and takes only process and passives from the corner.
+* The bench sets its own supply and temperature, and takes only process and passives from the corner:
+* the source starts at the corner's supply and the control section sets 1.8 V before the first run.
 .param coarse={coarse_1hz} fine={fine_1hz} select={select_1hz}
-Vsupply vdd 0 1.8
+Vsupply vdd 0 {vdd}
 Vsource source 0 dc 0.4 ac 1
 Xfixture vdd 0 source vin vout ibias artle_fixture
 Xcodes vdd 0 c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 sel artle_codes coarse={coarse} fine={fine} select={select}
