@@ -1,6 +1,8 @@
 """ARTLE bench results."""
 
 import csv
+import math
+import pathlib
 import re
 import threading
 
@@ -14,10 +16,32 @@ TABLE_STATUS = re.compile(r"(met|missed)(?: on the schematic)?( \(stretch\))?")
 NETLIST_LINE = re.compile(r"Not a sign-off\. (?:Schematic of (?P<plain>\S.*)|(?P<extracted>Extracted) netlists)"
                           r"; runs in \S.*")
 SHORTENED = re.compile(r" and \d+ more$")
+POSTED = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
 
 
 class ResultsError(RuntimeError):
     """A bench run whose rows cannot be read or paired."""
+
+
+def posted_figures(path, names=None):
+    """The "name = number" lines of a bench's log, each printed once; with names, those alone, each finite."""
+    try:
+        text = pathlib.Path(path).read_text()
+    except OSError as error:
+        raise ResultsError(f"{path}: cannot be read ({error.strerror})") from None
+    found = {}
+    for name, value in POSTED.findall(text):
+        if name in found:
+            raise ResultsError(f"{path}: {name} is printed twice")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise ResultsError(f"{path}: {name} is {value!r}, not a number") from None
+    if names is None:
+        return found
+    if missing := [name for name in names if not math.isfinite(found.get(name, math.nan))]:
+        raise ResultsError(f"{path}: no finite {', '.join(missing)}")
+    return {name: found[name] for name in names}
 
 
 def benches(config):

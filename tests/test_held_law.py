@@ -123,30 +123,6 @@ def test_worst_takes_the_largest_magnitude_in_either_order():
         held_law.worst({})
 
 
-# Bench figures
-
-def test_figures_reads_each_name_once(tmp_path):
-    path = tmp_path / "post.log"
-    path.write_text("spread_vdd_pct = 12.5\nspread_temp_pct = -3.25\n")
-    assert held_law.figures(path, ["spread_vdd_pct", "spread_temp_pct"]) == {"spread_vdd_pct": 12.5,
-                                                                             "spread_temp_pct": -3.25}
-
-
-@pytest.mark.parametrize("text", ["spread_vdd_pct = 12.5\n", "spread_vdd_pct = 12.5\nspread_temp_pct = x\n",
-                                  "spread_vdd_pct = 1\nspread_vdd_pct = 2\nspread_temp_pct = 3\n",
-                                  "spread_vdd_pct = 1\nspread_temp_pct = nan\n"])
-def test_figures_refuses_a_missing_garbled_or_doubled_line(tmp_path, text):
-    path = tmp_path / "post.log"
-    path.write_text(text)
-    with pytest.raises(HeldError):
-        held_law.figures(path, ["spread_vdd_pct", "spread_temp_pct"])
-
-
-def test_figures_refuses_a_missing_file(tmp_path):
-    with pytest.raises(HeldError):
-        held_law.figures(tmp_path / "absent.log", ["spread_vdd_pct"])
-
-
 def test_tap_summary_refuses_a_missing_tap_file(tmp_path):
     with pytest.raises(HeldError):
         held_law.tap_summary(tmp_path)

@@ -278,3 +278,30 @@ def test_tool_fails_and_writes_no_table_on_an_unreadable_log(sandbox, monkeypatc
     assert tool.main(["--benches", "reach", "--workers", "1", "--out", "runs/typical"]) == 1
     assert not (sandbox / "runs" / "typical" / "results_tt.csv").exists()
     assert "'Not a sign-off' lines" in capsys.readouterr().err
+
+
+# Posted figures
+
+def test_posted_figures_reads_every_line_or_the_named_ones(tmp_path):
+    path = tmp_path / "post.log"
+    path.write_text("spread_vdd_pct = 12.5\nrow spread_vdd, met\nspread_temp_pct = -3.25\n")
+    assert results.posted_figures(path) == {"spread_vdd_pct": 12.5, "spread_temp_pct": -3.25}
+    assert results.posted_figures(path, ["spread_temp_pct"]) == {"spread_temp_pct": -3.25}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("spread_vdd_pct = 12.5\n", "no finite spread_temp_pct"),
+    ("spread_vdd_pct = 12.5\nspread_temp_pct = x\n", "not a number"),
+    ("spread_vdd_pct = 1\nspread_vdd_pct = 2\nspread_temp_pct = 3\n", "printed twice"),
+    ("spread_vdd_pct = 1\nspread_temp_pct = nan\n", "no finite spread_temp_pct"),
+])
+def test_posted_figures_refuses_a_missing_garbled_doubled_or_endless_figure(tmp_path, text, message):
+    path = tmp_path / "post.log"
+    path.write_text(text)
+    with pytest.raises(ResultsError, match=message):
+        results.posted_figures(path, ["spread_vdd_pct", "spread_temp_pct"])
+
+
+def test_posted_figures_refuses_a_missing_file(tmp_path):
+    with pytest.raises(ResultsError, match="cannot be read"):
+        results.posted_figures(tmp_path / "absent.log")

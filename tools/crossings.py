@@ -13,10 +13,12 @@ CROSSINGS = ["ss_cold", "ff_hot_low_supply", "ss_cold_fast_passives", "ff_hot_sl
 BENCHES = ["reach", "gain", "stability", "thd", "noise", "function", "rectified", "headroom"]
 OUTPUT = ROOT / "runs" / "crossings"
 LOGS = ROOT / "build" / "results"
+# Codes at which the headroom bench prints vout - vin
+TRACKED = ["lowest", "1hz", "50hz", "1khz", "highest"]
 
 sys.path.insert(0, str(ROOT))
 
-from artle import spice  # noqa: E402
+from artle import results, spice  # noqa: E402
 
 
 def run(command):
@@ -34,12 +36,11 @@ def rows(crossing):
 def headroom_lines(crossing):
     """Return the least margin line and the DC tracking errors of the headroom bench."""
     log = LOGS / crossing / "headroom" / "spec" / "headroom" / crossing / "post.log"
-    text = log.read_text().splitlines()
-    least = [line for line in text if line.startswith("least margin:")]
-    errors = dict(line.split(" = ") for line in text if line.startswith("error_"))
-    if len(least) != 1 or len(errors) != 5:
-        raise RuntimeError(f"{log} has no least margin line or not five tracking errors")
-    shown = ", ".join(f"{name[6:-3]} {float(value):+.2f}" for name, value in errors.items())
+    errors = results.posted_figures(log, [f"error_{setting}_mv" for setting in TRACKED])
+    least = [line for line in log.read_text().splitlines() if line.startswith("least margin:")]
+    if len(least) != 1:
+        raise RuntimeError(f"{log}: {len(least)} least margin lines, expected one")
+    shown = ", ".join(f"{name[6:-3]} {value:+.2f}" for name, value in errors.items())
     return [least[0], f"vout - vin in mV, worst over 0.2 to 0.6 V: {shown}"]
 
 

@@ -11,7 +11,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from artle import measure, spice  # noqa: E402
+from artle import measure, results, spice  # noqa: E402
 
 DATASHEET = ROOT / "doc" / "datasheet.md"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
@@ -58,13 +58,12 @@ class Records:
                 self.results[(row["row"], corner)] = number(row["value"], f"{path} {row['row']}")
         self.bench = {}
         for corner in CORNERS:
-            path = ROOT / "runs" / "model" / f"bench_{corner}.txt"
             try:
-                text = path.read_text()
-            except OSError as error:
-                raise DatasheetError(f"{path.relative_to(ROOT)}: cannot be read ({error.strerror})") from None
-            for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE):
-                self.bench[(name, corner)] = number(value, f"{path.relative_to(ROOT)} {name}")
+                posted = results.posted_figures(ROOT / "runs" / "model" / f"bench_{corner}.txt")
+            except results.ResultsError as error:
+                raise DatasheetError(str(error)) from None
+            for name, value in posted.items():
+                self.bench[(name, corner)] = number(value, f"runs/model/bench_{corner}.txt {name}")
         self.system = {(row["figure"], row["corner"]): number(row["value"], f"runs/system/system.csv {row['figure']}")
                        for row in read_csv("runs/system/system.csv")}
         self.spread = {(row["figure"], row["corner"]): number(row["value"], f"runs/spread/spread.csv {row['figure']}")

@@ -146,18 +146,9 @@ def simulate(bench, cores, corner=CORNER):
 def bench_figures(path):
     """Every "name = number" line of a run or post log."""
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise FiguresError(f"{path}: cannot be read ({error})") from error
-    found = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)\s*$", text, re.MULTILINE):
-        if name in found:
-            raise FiguresError(f"{path}: {name} is printed twice")
-        try:
-            found[name] = float(value)
-        except ValueError as error:
-            raise FiguresError(f"{path}: {name} is {value!r}, not a number") from error
-    return found
+        return results.posted_figures(path)
+    except results.ResultsError as error:
+        raise FiguresError(str(error)) from None
 
 
 def printed(figures, name, path):

@@ -8,6 +8,10 @@ import sys
 import time
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from artle import results  # noqa: E402
+
 CONFIG = "benches/headroom_range.toml"
 OUTPUT = ROOT / "runs" / "crossings" / "headroom_range.txt"
 BUILD = "build/headroom_range"
@@ -29,19 +33,10 @@ CORE_FLOOR_MV = 73.7
 def figures(corner):
     """The figures and the least margin line that the headroom post printed at one corner."""
     log = ROOT / BUILD / "spec" / "headroom" / corner / "post.log"
-    try:
-        text = log.read_text().splitlines()
-    except OSError as error:
-        raise RuntimeError(f"{log}: cannot be read ({error})") from error
-    found = {}
-    for line in text:
-        name, equals, value = line.partition(" = ")
-        if equals and name in FIGURES:
-            found[name] = float(value)
-    least = [line for line in text if line.startswith("least margin:")]
-    missing = [name for name in FIGURES if name not in found]
-    if missing or len(least) != 1:
-        raise RuntimeError(f"{log}: no {', '.join(missing) or 'least margin line'}")
+    found = results.posted_figures(log, FIGURES)
+    least = [line for line in log.read_text().splitlines() if line.startswith("least margin:")]
+    if len(least) != 1:
+        raise RuntimeError(f"{log}: {len(least)} least margin lines, expected one")
     return found, least[0]
 
 
@@ -73,12 +68,12 @@ def main(argv=None):
              f"{'vdd-Vc':>16s}{'vcasp':>14s}"]
     least = None
     try:
-        results = {corner: figures(corner) for *_, corner in POINTS}
-    except RuntimeError as error:
+        found_at = {corner: figures(corner) for *_, corner in POINTS}
+    except (RuntimeError, OSError) as error:
         print(f"headroom range: {error}", file=sys.stderr)
         return 1
     for process, vdd, temp, corner in POINTS:
-        found, line = results[corner]
+        found, line = found_at[corner]
         lines.append(f"{process:8s}{vdd:5.1f}{temp:6d}  {corner:18s}{found['least_core_mv']:8.1f}"
                      f"{found['margin_keep_cascode_mv']:8.1f}{found['margin_steering_mv']:8.1f}"
                      f"{found['margin_pmos_mirror_mv']:8.1f}"

@@ -8,7 +8,6 @@ import json
 import math
 import os
 import pathlib
-import re
 import subprocess
 import sys
 import time
@@ -21,7 +20,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
 
-from artle import blocks, fit, settings, spice  # noqa: E402
+from artle import blocks, fit, results, settings, spice  # noqa: E402
 
 # The string these runs studied ran from vdd to vss; its generator is read from that commit
 STUDIED_COMMIT = "3e32df7"
@@ -335,27 +334,6 @@ def signoff_sim(config, bench, out, at=None, defines=(), workers=1, log=None):
     if result.returncode != 0:
         raise HeldError(f"{' '.join(command)} failed (exit {result.returncode}):\n{text[-2000:]}")
     return text, seconds, " ".join(command).replace(str(ROOT) + "/", "")
-
-
-def figures(path, names):
-    """The named "name = number" lines of a log, each required once."""
-    try:
-        text = pathlib.Path(path).read_text()
-    except OSError as error:
-        raise HeldError(f"{path}: cannot be read ({error})") from error
-    found = {}
-    for name in names:
-        matches = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.MULTILINE)
-        if len(matches) != 1:
-            raise HeldError(f"{path}: {len(matches)} lines of {name}, expected one")
-        try:
-            value = float(matches[0])
-        except ValueError as error:
-            raise HeldError(f"{path}: {name} = {matches[0]} is not a number") from error
-        if not math.isfinite(value):
-            raise HeldError(f"{path}: {name} is not finite")
-        found[name] = value
-    return found
 
 
 # Share analysis
@@ -691,7 +669,7 @@ def spread_run(law_name, netlist, terms):
                                     for end in SPREAD_ENDS]
     names += [f"fc_{setting}_{condition.replace('.', 'p')}_hz" for setting in settings.read_settings()
               for condition in SPREAD_CONDITIONS]
-    result = {"law": law_name, "figures": figures(folder / "post.log", names), "taps": tap_summary(folder),
+    result = {"law": law_name, "figures": results.posted_figures(folder / "post.log", names), "taps": tap_summary(folder),
               "seconds": seconds, "command": command, "netlist": str(netlist.relative_to(ROOT)),
               "digest": digest(netlist), "terms": terms}
     result_file.write_text(json.dumps(result, indent=1))

@@ -3,9 +3,7 @@
 
 import argparse
 import concurrent.futures
-import math
 import pathlib
-import re
 import shutil
 import subprocess
 import sys
@@ -13,8 +11,11 @@ import time
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from artle import results  # noqa: E402
+
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 UNITS = {"_db": "dB", "_mv": "mV", "_ms": "ms", "_hz": "Hz", "_pct": "%"}
 
 # Configuration, build folder and record folder of each set of runs
@@ -96,18 +97,10 @@ def simulate(kind, job):
 def figures(kind, corner, bench):
     """Return {figure: value} of one run from its post-processing log."""
     log = ROOT / RUNS[kind][1] / f"{corner}_{bench}" / "spec" / bench / corner / "post.log"
-    if not log.is_file():
-        raise RunError(f"{corner} {bench}: no post.log in {log.parent.relative_to(ROOT)}")
-    found = {}
-    for line in log.read_text().splitlines():
-        if match := FIGURE.match(line.strip()):
-            value = float(match.group(2))
-            if not math.isfinite(value):
-                raise RunError(f"{corner} {bench}: {match.group(1)} is {value}")
-            found[match.group(1)] = value
-    if missing := [name for name in FIGURES[bench] if name not in found]:
-        raise RunError(f"{corner} {bench}: no figure {', '.join(missing)} in {log.relative_to(ROOT)}")
-    return {name: found[name] for name in FIGURES[bench]}
+    try:
+        return results.posted_figures(log, FIGURES[bench])
+    except results.ResultsError as error:
+        raise RunError(f"{corner} {bench}: {error}") from None
 
 
 def generated(kind):
