@@ -3,7 +3,9 @@
 .include benches/fixture.spice
 .include benches/settings.spice
 * Integrate with gear, because trapezoidal steps stall just after the supply ramp at ss_cold
-.option gmin=1e-15 abstol=1e-15 reltol=1e-4 method=gear
+* rshunt puts 1e15 ohm from every node to ground, under 1 fA at these levels: without it, a
+* netlist with the degeneration shorted stopped at ss_cold with a step too small at 0.115 s
+.option gmin=1e-15 abstol=1e-15 reltol=1e-4 method=gear rshunt=1e15
 
 * Supply ramp, full-wave rectified source and filter at the 1 Hz setting
 Vsupply vdd 0 dc {vdd} pwl(0 0 1m {vdd})

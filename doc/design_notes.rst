@@ -472,6 +472,19 @@ the 3.6 Mohm keep half, so a long step has little to anchor those nodes. The ben
 −0.42 and −0.75 mV on the string that ran from vdd to vss. The cutoff of the run moved by
 0.006 % at tt with the option.
 
+The rectified bench stopped on the degeneration fault
+-----------------------------------------------------
+
+With the degeneration pieces shortened (the planted fault ``short_degeneration``), the
+rectified bench stopped at ss_cold with "timestep too small" at 0.115 s in the code levels'
+branch, so its row read an error at that corner and the fault counted as not caught, though
+the other three corners read 9.4 to 11.1 mV against ±5 mV. The rectified bench now sets the
+same ``rshunt=1e15`` as the function bench; on the faulted netlist it then runs through and
+reads 10.5 mV at ss_cold (``signoff sim signoff/artle.toml rectified --corner ss_cold`` on a
+patched copy). On the design the row moved by at most 0.02 mV: 1.40, 1.23, 0.23 and 0.82 mV
+at tt, ss_cold, ss_hot and ff_hot (runs/typical, runs/corners), against 1.43, 1.25, 0.24 and
+0.84 mV before.
+
 Offset sigma after the held string
 ----------------------------------
 

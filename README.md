@@ -93,7 +93,7 @@ these runs says "extracted core".
 | Supply power, worst code (power) | at most 10 uW | 2.60 uW | 2.37 uW | 2.44 uW | 2.89 uW |
 | Ripple attenuation at 10 Hz, 1 Hz setting (function_tt) | at least 17 dB | 20.2 dB | 19.0 dB | 19.6 dB | 20.2 dB |
 | DC error after power-up, 1 Hz setting (function) | within ±5 mV | −0.11 mV | −0.10 mV | −0.75 mV | −0.89 mV |
-| DC error, rectified ripple, 1 Hz setting (function_rectified) | within ±5 mV | 1.43 mV | 1.25 mV | 0.24 mV | 0.84 mV |
+| DC error, rectified ripple, 1 Hz setting (function_rectified) | within ±5 mV | 1.40 mV | 1.23 mV | 0.23 mV | 0.82 mV |
 | Loop phase margin, highest cutoff (stability) | at least 60 deg | 72.6 deg | 76.9 deg | 73.5 deg | 66.0 deg |
 | Cutoff change over 1.7 to 1.9 V, three settings (spread_vdd) | at most 10 % | 0.89 % | 0.96 % | 0.96 % | 0.93 % |
 | Cutoff change over 0 to 70 C, three settings (spread_temp) | at most 20 % | 7.29 % | 7.79 % | 7.79 % | 7.84 % |
@@ -139,7 +139,7 @@ every crossing. The ripple row is judged at tt alone, as above; its figures here
 | Noise, 50 Hz setting (at most 200 uVrms) | 34.2 uVrms | 34.5 uVrms | 31.5 uVrms | 37.2 uVrms |
 | Loop phase margin (at least 60 deg) | 76.9 deg | 66.2 deg | 68.8 deg | 75.3 deg |
 | DC error after power-up, 1 Hz setting (within ±5 mV) | −0.10 mV | −1.04 mV | −0.09 mV | −1.01 mV |
-| DC error, rectified ripple (within ±5 mV) | 1.25 mV | 0.66 mV | 2.28 mV | −0.16 mV |
+| DC error, rectified ripple (within ±5 mV) | 1.23 mV | 0.64 mV | 2.27 mV | −0.19 mV |
 | Sink diode above 3 UT, least | 2.9 mV | −0.49 mV | 3.2 mV | −1.15 mV |
 | Sink output cascode above 4 UT, least | −18 mV | −68 mV | −18 mV | −68 mV |
 | Fine range at coarse 21, 50 pF | 3.57 times | 1.89 times | 2.03 times | 3.09 times |
@@ -412,7 +412,7 @@ that string's 50 Hz setting (coarse 29, fine 28). Against it, the model's 1 % po
 (0.036 against 0.034 %), up to 1.35 times between 0.6 and 0.7 Vpp, and 0.86 times at
 1.6 Vpp (14.8 against 17.3 %). The thd bench of `make` gives 0.718 Vpp at the held string's
 50 Hz setting. At the 1 Hz setting the transistors' rectified bench gives a DC error of
-1.43 mV at tt, and the model 1.47 mV with the carrier started from 0.2 V instead of a
+1.40 mV at tt, and the model 1.47 mV with the carrier started from 0.2 V instead of a
 power-up. The 1 Hz setting now lies between 1.00 and 1.15 Hz at the four corners, so the
 model's ripple attenuation at ss_hot (19.9 dB) no longer falls as it did at 2.2 Hz.
 
@@ -547,8 +547,8 @@ Their figures hold for the string that ran from vdd to vss.
 | `make codemap` | cutoff over every coarse code at fine 0, 15 and 31, and every fine code at coarse 0, 21, 42 and 63, both loads, tt (about 17 min on 7 cores) | `runs/codemap/` |
 | `make settings` | the three settings from the code map | `benches/settings.spice` |
 | `make fine-range` | every fine code at coarse 21 at ss_cold and ff_hot | `runs/codemap/` |
-| `make corners` | every bench at ss_cold, ss_hot and ff_hot, one corner after another (about 47 min on 3 cores) | `runs/corners/` |
-| `make crossings` | chosen benches, a headroom bench and the fine range at the four crossings (about 11 min on 6 cores) | `runs/crossings/` |
+| `make corners` | every bench at ss_cold, ss_hot and ff_hot, one corner after another (the last records: 24 to 27 min a corner on 2 cores, three corners run side by side as `tools/results.py`) | `runs/corners/` |
+| `make crossings` | chosen benches, a headroom bench and the fine range at the four crossings (about 24 min on 8 cores in the last record) | `runs/crossings/` |
 | `make thd-reference` | the thd bench with 0.01 Vpp steps and longer records, tt (about 12 min on 1 core) | `runs/thd/` |
 | `make degeneration-models` | one degeneration piece under res_high_po and res_high_po_0p35, in the kit's ngspice library and in the combined model set that `signoff` uses, tt | `runs/degeneration/` |
 | `make noise-replica` | the noise bench with the coarse string as plain resistors, tt; made on the string that ran from vdd to vss, and it refuses today's string (run it in a worktree at commit 3e32df7) | `runs/noise_replica/` |
@@ -590,9 +590,10 @@ Their figures hold for the string that ran from vdd to vss.
 figure to the specification's limits. Its last line is the verdict, and only SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`, which CI
 prints at the end. Planted faults are patches under `tests/faults/` that `signoff run`
-applies to a copy, and each must fail its check. In `signoff/artle.toml`, three circuit faults
+applies to a copy, and each must fail its check. In `signoff/artle.toml`, four circuit faults
 each fail a row: swapped coarse DAC outputs (fc_min_50p), a degeneration cut to D = 1.4
-(function_rectified), and a fine string fed by one current unit instead of two, rebuilt by
-`make dacs`, which moves the model's own fine range (model_fine_range). In `signoff/artle_ota.toml`, a layout fault (a finger of the input
+(function_rectified), a fine string fed by one current unit instead of two, rebuilt by
+`make dacs`, which moves the model's own fine range (model_fine_range), and the coarse string
+hung from vdd to vss again, rebuilt by `make dacs` (spread_vdd). In `signoff/artle_ota.toml`, a layout fault (a finger of the input
 pair wired to the other side, rebuilt by `make gds`) fails LVS. The specification's
 planted logic fault does not apply to ARTLE, because ARTLE has no logic.

@@ -153,7 +153,7 @@ they differ from those records.
 | Supply power | worst code | 2.37 | 2.60 | 2.89 | uW | at most 10 uW at tt | transistors, extracted core |
 | Ripple attenuation | 1 Hz setting, 100 mVpp at 10 Hz on 0.45 V | 19.0 | 20.2 | 20.2 | dB | at least 17 dB at tt | transistors, extracted core |
 | DC error after power-up | 1 Hz setting, vout − vin means | −0.885 | −0.113 | −0.0984 | mV | within ±5 mV | transistors, extracted core |
-| DC error, rectified input | 1 Hz setting, 0.2 V + 0.4 V · abs(sin) at 5 Hz | 0.245 | 1.43 | 1.43 | mV | within ±5 mV | transistors, extracted core |
+| DC error, rectified input | 1 Hz setting, 0.2 V + 0.4 V · abs(sin) at 5 Hz | 0.234 | 1.40 | 1.40 | mV | within ±5 mV | transistors, extracted core |
 | Loop phase margin | highest cutoff, 5 pF | 66.0 | 72.6 | 76.9 | deg | at least 60 deg | transistors, extracted core |
 
 The figures of this table come from `make` at tt and `make corners` at the other corners (runs/typical/results_tt.csv, runs/corners/results_CORNER.csv).
