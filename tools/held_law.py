@@ -669,9 +669,9 @@ def spread_run(law_name, netlist, terms):
                                     for end in SPREAD_ENDS]
     names += [f"fc_{setting}_{condition.replace('.', 'p')}_hz" for setting in settings.read_settings()
               for condition in SPREAD_CONDITIONS]
-    result = {"law": law_name, "figures": results.posted_figures(folder / "post.log", names), "taps": tap_summary(folder),
-              "seconds": seconds, "command": command, "netlist": str(netlist.relative_to(ROOT)),
-              "digest": digest(netlist), "terms": terms}
+    result = {"law": law_name, "figures": results.posted_figures(folder / "post.log", names),
+              "taps": tap_summary(folder), "seconds": seconds, "command": command,
+              "netlist": str(netlist.relative_to(ROOT)), "digest": digest(netlist), "terms": terms}
     result_file.write_text(json.dumps(result, indent=1))
     return result
 
