@@ -412,7 +412,7 @@ that string's 50 Hz setting (coarse 29, fine 28). Against it, the model's 1 % po
 (0.036 against 0.034 %), up to 1.35 times between 0.6 and 0.7 Vpp, and 0.86 times at
 1.6 Vpp (14.8 against 17.3 %). The thd bench of `make` gives 0.718 Vpp at the held string's
 50 Hz setting. At the 1 Hz setting the transistors' rectified bench gives a DC error of
-1.40 mV at tt, and the model 1.47 mV with the carrier started from 0.2 V instead of a
+1.40 mV at tt (runs/typical/results_tt.csv), and the model 1.47 mV with the carrier started from 0.2 V instead of a
 power-up. The 1 Hz setting now lies between 1.00 and 1.15 Hz at the four corners, so the
 model's ripple attenuation at ss_hot (19.9 dB) no longer falls as it did at 2.2 Hz.
 
@@ -547,8 +547,8 @@ Their figures hold for the string that ran from vdd to vss.
 | `make codemap` | cutoff over every coarse code at fine 0, 15 and 31, and every fine code at coarse 0, 21, 42 and 63, both loads, tt (about 17 min on 7 cores) | `runs/codemap/` |
 | `make settings` | the three settings from the code map | `benches/settings.spice` |
 | `make fine-range` | every fine code at coarse 21 at ss_cold and ff_hot | `runs/codemap/` |
-| `make corners` | every bench at ss_cold, ss_hot and ff_hot, one corner after another (the last records: 24 to 27 min a corner on 2 cores, three corners run side by side as `tools/results.py`) | `runs/corners/` |
-| `make crossings` | chosen benches, a headroom bench and the fine range at the four crossings (about 24 min on 8 cores in the last record) | `runs/crossings/` |
+| `make corners` | every bench at ss_cold, ss_hot and ff_hot, one corner after another (24 to 27 min a corner on 2 cores when the three ran side by side as `tools/results.py` for the present runs/corners; not timed as one make call) | `runs/corners/` |
+| `make crossings` | chosen benches, a headroom bench and the fine range at the four crossings (about 24 min on 8 cores for the present runs/crossings, whose summary gives each crossing's bench and fine-range times) | `runs/crossings/` |
 | `make thd-reference` | the thd bench with 0.01 Vpp steps and longer records, tt (about 12 min on 1 core) | `runs/thd/` |
 | `make degeneration-models` | one degeneration piece under res_high_po and res_high_po_0p35, in the kit's ngspice library and in the combined model set that `signoff` uses, tt | `runs/degeneration/` |
 | `make noise-replica` | the noise bench with the coarse string as plain resistors, tt; made on the string that ran from vdd to vss, and it refuses today's string (run it in a worktree at commit 3e32df7) | `runs/noise_replica/` |
