@@ -11,7 +11,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 export OPENBLAS_NUM_THREADS = 1
 
-.PHONY: all test build pytest signoff gmid dacs gds model model-record tune tune-record spectra system figures-record figures datasheet layout-picture layout-record codemap settings fine-range corners crossings dc-sweep thd-reference noise-replica degeneration-models spread first-newton held-law tune-compare headroom-range plain-string string-mismatch clean
+.PHONY: all test build pytest signoff gmid dacs decks gds model model-record tune tune-record spectra system figures-record figures datasheet layout-picture layout-record codemap codemap-artle2 settings settings-artle2 fine-range corners crossings dc-sweep thd-reference noise-replica degeneration-models spread first-newton held-law tune-compare headroom-range plain-string string-mismatch sizing clean
 
 # Everything that the configurations load, then the typical benches and their results table
 all: build
@@ -20,8 +20,8 @@ all: build
 # Generated netlists, Python tests, then every configuration's sign-off
 test: build pytest signoff
 
-# DAC netlists, the OTA core's layout and the compiled model
-build: dacs gds model
+# DAC netlists, the OTA core's layout, the compiled model and artle2's shared decks
+build: dacs gds model decks
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -40,6 +40,10 @@ gmid:
 
 dacs:
 	$(PYTHON) tools/make_dacs.py
+
+# artle's shared bench decks with artle2's top and settings, into build/decks/artle2
+decks:
+	$(PYTHON) tools/decks.py
 
 # Behavioural model, compiled by OpenVAF
 model: build/model/artle.osdi
@@ -75,6 +79,10 @@ system: gds model
 # Each setting's cutoff over the supply and temperature range at every corner, recorded in runs/spread
 spread: gds model
 	$(PYTHON) tools/system.py --runs spread --workers $(WORKERS)
+
+# artle2's port capacitances and bank sweep at every corner, recorded in runs/sizing
+sizing: gds model decks
+	$(PYTHON) tools/system.py --runs sizing --workers 2
 
 # The spread bench at tt with the string's resistors plain, carrying the kit body's tc1 and tc2, recorded in runs/spread/plain_tempco_tt.txt
 plain-string: gds model
@@ -123,8 +131,16 @@ layout-record: gds
 codemap:
 	$(PYTHON) tools/codemap.py --workers $(WORKERS)
 
+# artle2's cutoff over its codes at tt, recorded in runs/codemap/artle2
+codemap-artle2:
+	$(PYTHON) tools/codemap.py --design artle2 --workers $(WORKERS)
+
 settings:
 	$(PYTHON) tools/settings.py --workers $(WORKERS)
+
+# artle2's three settings from its code map, written to benches/settings_artle2.spice
+settings-artle2:
+	$(PYTHON) tools/settings.py --design artle2 --workers $(WORKERS)
 
 fine-range:
 	$(PYTHON) tools/codemap.py --fine-range ss_cold --workers $(WORKERS)

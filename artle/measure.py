@@ -13,6 +13,9 @@ MIN_SAMPLES_PER_PERIOD = 32
 MIN_CUTOFF_POINTS = 5
 PASSBAND_DROOP_DB = 0.1
 HALF_POWER_DB = 10.0 * math.log10(2.0)
+FLAT_DECADE_DB = 0.1
+DC_PHASE_DEG = 10.0
+QUADRATURE_DEG = -90.0
 
 
 class MeasurementError(ValueError):
@@ -128,9 +131,14 @@ def cutoff_hz(freq, magnitude):
     index = int(below[0])
 
     # Interpolate in log frequency and dB
+    return float(10.0 ** log_crossing(freq, gain, index, target))
+
+
+def log_crossing(freq, values, index, target):
+    """Return log10 of the frequency where `values` passes `target` between points index - 1 and index."""
     log_freq = np.log10(freq)
-    fraction = (gain[index - 1] - target) / (gain[index - 1] - gain[index])
-    return float(10.0 ** (log_freq[index - 1] + fraction * (log_freq[index] - log_freq[index - 1])))
+    fraction = (values[index - 1] - target) / (values[index - 1] - values[index])
+    return log_freq[index - 1] + fraction * (log_freq[index] - log_freq[index - 1])
 
 
 def gain_db(freq, magnitude, at_hz):
@@ -140,6 +148,86 @@ def gain_db(freq, magnitude, at_hz):
     if not math.isfinite(at_hz) or at_hz < freq[0] or at_hz > freq[-1]:
         raise MeasurementError(f"{at_hz:g} Hz is outside the sweep ({freq[0]:g} to {freq[-1]:g} Hz)")
     return float(np.interp(math.log10(at_hz), np.log10(freq), 20.0 * np.log10(magnitude)))
+
+
+def _dc_gain_db(freq, gain):
+    """Return the gain in dB at the first point, after checking that the first decade is flat."""
+    if freq[-1] < 10.0 * freq[0]:
+        raise MeasurementError(f"the sweep spans {freq[0]:g} to {freq[-1]:g} Hz, less than the decade "
+                               f"needed to show that its first point is at DC")
+    log_freq = np.log10(freq)
+    decade = np.append(gain[freq <= 10.0 * freq[0]], np.interp(log_freq[0] + 1.0, log_freq, gain))
+    movement = float(np.max(np.abs(decade - gain[0])))
+    if movement > FLAT_DECADE_DB:
+        raise MeasurementError(f"the gain moves by {movement:.3f} dB over the first decade (limit "
+                               f"{FLAT_DECADE_DB:g} dB), so {freq[0]:g} Hz is not at DC")
+    return float(gain[0])
+
+
+def quadrature_gain(freq, real, imag):
+    """Return the gain where the phase first crosses -90 degrees, over the DC gain.
+
+    `real` and `imag` are the parts of a complex .ac response. The DC gain is
+    the gain at the first point, which must lie on a flat stretch: the gain
+    over the first decade may move by at most FLAT_DECADE_DB, and the phase
+    there must lie within DC_PHASE_DEG of zero. The phase is unwrapped from
+    the first point and the crossing is interpolated linearly in log
+    frequency; the gain there (in dB) is read from a parabola in log frequency
+    through the three points nearest the crossing. A second-order low-pass
+    reads its Q, and two equal real poles read 0.5.
+    """
+    freq, real = _pair("frequency", freq, "real part", real)
+    freq, imag = _pair("frequency", freq, "imaginary part", imag)
+    freq, magnitude = _response(freq, np.hypot(real, imag), MIN_CUTOFF_POINTS)
+    gain = 20.0 * np.log10(magnitude)
+    phase = np.degrees(np.unwrap(np.arctan2(imag, real)))
+
+    # DC gain and phase at the first point
+    dc = _dc_gain_db(freq, gain)
+    if abs(phase[0]) > DC_PHASE_DEG:
+        raise MeasurementError(f"the phase is {phase[0]:.2f} degrees at the first point, more than "
+                               f"{DC_PHASE_DEG:g} degrees from zero, so the response is not a "
+                               f"non-inverting low-pass at DC")
+
+    # Find the first crossing of -90 degrees
+    beyond = np.flatnonzero(phase <= QUADRATURE_DEG)
+    if beyond.size == 0:
+        raise MeasurementError(f"the phase never reaches {QUADRATURE_DEG:g} degrees (least "
+                               f"{phase.min():.2f} degrees up to {freq[-1]:g} Hz)")
+    index = int(beyond[0])
+
+    # Interpolate the crossing linearly in log frequency
+    log_freq = np.log10(freq)
+    crossing = log_crossing(freq, phase, index, QUADRATURE_DEG)
+
+    # Gain there by a parabola through three points, since a peak bends it more than a line follows
+    first = min(index - 1, freq.size - 3)
+    points = slice(first, first + 3)
+    curve = np.polyfit(log_freq[points] - crossing, gain[points], 2)
+    return float(10.0 ** ((curve[2] - dc) / 20.0))
+
+
+def peaking_db(freq, magnitude):
+    """Return the largest gain over the DC gain in dB, which is 0 or positive.
+
+    The DC gain is the gain at the first point, checked flat over the first
+    decade as in quadrature_gain. A peak inside the sweep is refined by a
+    parabola through the largest point and its neighbours, in dB against log
+    frequency, so that a grid of 20 points a decade does not read it low.
+    """
+    freq, magnitude = _response(freq, magnitude, MIN_CUTOFF_POINTS)
+    gain = 20.0 * np.log10(magnitude)
+    dc = _dc_gain_db(freq, gain)
+
+    # Largest point, refined by a parabola when it has neighbours
+    index = int(np.argmax(gain))
+    top = float(gain[index])
+    if 0 < index < freq.size - 1:
+        log_freq = np.log10(freq[index - 1:index + 2])
+        curve = np.polyfit(log_freq - log_freq[1], gain[index - 1:index + 2], 2)
+        if curve[0] < 0:
+            top = max(top, float(curve[2] - curve[1] ** 2 / (4.0 * curve[0])))
+    return top - dc
 
 
 def thd(time, signal, frequency, periods, harmonics=10):

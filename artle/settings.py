@@ -10,6 +10,14 @@ ROOT = codemap.ROOT
 CODEMAP = codemap.MAP
 SETTINGS = ROOT / "benches" / "settings.spice"
 BUILD = codemap.BUILD / "settings"
+
+# Code map, settings file and scratch folder of each design
+FILES = {
+    "artle": (CODEMAP, SETTINGS, BUILD),
+    "artle2": (codemap.DESIGNS["artle2"].map, ROOT / "benches" / "settings_artle2.spice",
+               ROOT / "build" / "settings" / "artle2"),
+}
+
 TARGETS = [("1hz", 1.0, 1), ("50hz", 50.0, 1), ("1khz", 1000.0, 0)]
 TOP_FINE = max(codemap.FINE_CODES)
 AGREEMENT = 1e-4
@@ -85,7 +93,7 @@ def choose(table, select, target, fine_column):
     return coarse, fine, column[fine]
 
 
-def simulate_columns(table, requests, workers, folder=BUILD):
+def simulate_columns(table, requests, workers, folder=BUILD, design="artle"):
     """Simulate every fine code at each (select, coarse) of requests.
 
     Return a fine_column function for choose(). A simulated point that the code map also
@@ -93,7 +101,8 @@ def simulate_columns(table, requests, workers, folder=BUILD):
     """
     points = sorted({(select, coarse, fine) for select, coarse in requests
                      for fine in codemap.FINE_CODES})
-    found = codemap.simulate(points, folder, workers, label="settings")
+    label = codemap.design_of(design).label("settings")
+    found = codemap.simulate(points, folder, workers, label=label, design=design)
     for point, fc in found.items():
         mapped = table.get(point)
         if mapped is not None and abs(fc / mapped - 1) > AGREEMENT:
@@ -105,7 +114,7 @@ def simulate_columns(table, requests, workers, folder=BUILD):
     return fine_column
 
 
-def choose_settings(table, workers, folder=BUILD):
+def choose_settings(table, workers, folder=BUILD, design="artle"):
     """Return {name: (select, coarse, fine, fc_hz)} for every target.
 
     Coarse codes come from the code map, then every fine code at those coarse codes is
@@ -113,7 +122,7 @@ def choose_settings(table, workers, folder=BUILD):
     """
     coarse_codes = {name: reachable_coarse(table, select, target) for name, target, select in TARGETS}
     columns = simulate_columns(table, [(select, coarse_codes[name]) for name, _, select in TARGETS],
-                               workers, folder)
+                               workers, folder, design)
     choices = {}
     for name, target, select in TARGETS:
         coarse, fine, fc = choose(table, select, target, columns)

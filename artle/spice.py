@@ -13,7 +13,10 @@ CORNER_KEYS = {"name", "process", "vdd", "temp", "res", "cap"}
 PROCESSES = {"tt", "ss", "ff", "sf", "fs"}
 PASSIVES = {"typ": ("nom", "typical"), "low": ("low", "low"), "high": ("high", "high")}
 
-CELLS = ["artle_ota", "artle_bias", "artle_string_bias", "artle_coarse_dac", "artle_fine_dac", "artle_cap_bank", "artle"]
+LEAF_CELLS = ["artle_ota", "artle_bias", "artle_string_bias", "artle_coarse_dac", "artle_fine_dac",
+              "artle_cap_bank"]
+CELLS = LEAF_CELLS + ["artle"]
+DESIGNS = ("artle", "artle2")
 
 
 class SimulationError(RuntimeError):
@@ -124,20 +127,28 @@ def cell_includes(cells=CELLS):
     return "".join(f".include {ROOT / 'spice' / (cell + '.spice')}\n" for cell in cells)
 
 
-def top_includes():
+def design_cells(design="artle"):
+    """The leaf cells and the top subcircuit of one design."""
+    if design not in DESIGNS:
+        raise SimulationError(f"unknown design {design!r}, expected one of {', '.join(DESIGNS)}")
+    return LEAF_CELLS + [design]
+
+
+def top_includes(design="artle"):
     """Include lines for the subcircuits and the bench fixture."""
-    return cell_includes() + f".include {FIXTURE}\n"
+    return cell_includes(design_cells(design)) + f".include {FIXTURE}\n"
 
 
-def filter_lines(coarse, fine, select, source="dc 0.4"):
+def filter_lines(coarse, fine, select, source="dc 0.4", design="artle"):
     """Supply, source, fixture, code levels and filter, wired as in the benches."""
+    design_cells(design)  # refuse an unknown design
     return [
         "Vsupply vdd 0 {vdd}",
         f"Vsource source 0 {source}",
         "Xfixture vdd 0 source vin vout ibias artle_fixture",
         "Xcodes vdd 0 c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 sel artle_codes "
         f"coarse={coarse} fine={fine} select={select}",
-        "Xfilter vdd 0 vin vout ibias c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 sel artle",
+        f"Xfilter vdd 0 vin vout ibias c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 sel {design}",
     ]
 
 

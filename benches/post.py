@@ -70,6 +70,15 @@ HEADROOM_PARTS = {
     "bias": ["bias_feed", "bias_replica"],
     "dacs": ["fine_string_sink", "coarse_outputs", "fine_output"],
 }
+# Port bench: the frequencies of its .ac, the two parts that it does not measure (artle2_core's
+# wire on v1 and on vout, the fixture's ADC), and how far each section's sum may stand from its
+# load measured in place
+PORT_FREQUENCIES = {"1khz": 1e3, "10khz": 1e4}
+PORT_WIRE_PF = 0.016
+PORT_ADC_PF = 2.0
+PORT_PLACE_TOLERANCE = 0.002
+# Bank sweep: bank 1 and bank 2 fixed-unit sides in um, in the deck's order
+BANK_SIDES = ((26, 24.5), (27, 25.2), (27.2, 26), (27.4, 25.7), (27.6, 25.4), (28, 26))
 
 
 def folder():
@@ -466,10 +475,84 @@ def startup():
         print(note)
 
 
+def complex_response(name):
+    """Frequency, real and imaginary parts of `wrdata FILE v(node)` after .ac."""
+    table = measure.read_table(folder() / name, 3, min_rows=measure.MIN_CUTOFF_POINTS)
+    return table[:, 0], table[:, 1], table[:, 2]
+
+
+def q():
+    """Gain at -90 degrees over DC at each setting, peaking at the highest cutoff, and the cutoffs."""
+    # Measure every run before printing, so that a failed one leaves no figures
+    figures = {}
+    cutoffs = {}
+    for setting in SETTINGS + ["top"]:
+        freq, real, imag = complex_response(f"q_{setting}.txt")
+        magnitude = np.hypot(real, imag)
+        if setting == "top":
+            figures["peak_top_db"] = measure.peaking_db(freq, magnitude)
+        else:
+            figures[f"q_{setting}"] = measure.quadrature_gain(freq, real, imag)
+        cutoffs[f"fc_{setting}_hz"] = measure.cutoff_hz(freq, magnitude)
+    for name, value in {**figures, **cutoffs}.items():
+        say(name, value)
+
+
+def port_capacitance(name):
+    """Capacitance in pF at each port frequency from `wrdata FILE I/V` after .ac."""
+    table = measure.read_table(folder() / name, 3, min_rows=len(PORT_FREQUENCIES))
+    freq = table[:, 0]
+    expected = np.array(list(PORT_FREQUENCIES.values()))
+    if freq.shape != expected.shape or not np.allclose(freq, expected, rtol=1e-9):
+        raise measure.MeasurementError(f"{name}: frequencies {freq.tolist()}, expected {expected.tolist()}")
+    return 1e12 * table[:, 2] / (2 * math.pi * freq)
+
+
+def ports():
+    """Each port's capacitance at the highest code, each section's sum and its check in place."""
+    output = port_capacitance("ports_output.txt")
+    parts = {"out": output, "in2": port_capacitance("ports_input.txt"),
+             "bank1": port_capacitance("ports_bank_middle.txt"), "bank2": port_capacitance("ports_bank_output.txt")}
+    parts["section1"] = parts["bank1"] + output + parts["in2"] + PORT_WIRE_PF
+    parts["section2"] = parts["bank2"] + output + PORT_ADC_PF + PORT_WIRE_PF
+    parts["v1"] = port_capacitance("ports_place_middle.txt")
+    parts["vout"] = port_capacitance("ports_place_output.txt")
+
+    # Each sum against the same load measured on artle2_core
+    for section, node in (("section1", "v1"), ("section2", "vout")):
+        for index, label in enumerate(PORT_FREQUENCIES):
+            total, placed = parts[section][index], parts[node][index]
+            if abs(total / placed - 1) > PORT_PLACE_TOLERANCE:
+                raise measure.MeasurementError(f"{section} sums to {total:.4f} pF at {label} but {node} carries "
+                                               f"{placed:.4f} pF in place, more than "
+                                               f"{100 * PORT_PLACE_TOLERANCE:g} % apart")
+    for name, values in parts.items():
+        for index, label in enumerate(PORT_FREQUENCIES):
+            say(f"c_{name}_{label}_pf", values[index])
+
+
+def bank_sweep():
+    """Each loop's margin and the cascade's cutoff at the highest code for each pair of bank sides."""
+    # Measure every pair before printing, so that a failed one leaves no figures
+    figures = {}
+    for pair, sides in enumerate(BANK_SIDES, start=1):
+        middle, output, margin1, margin2 = numbers(f"bank_sweep_margins_{pair}.txt", 4)
+        if not np.allclose((middle, output), sides):
+            raise measure.MeasurementError(f"pair {pair} ran at {middle:g} and {output:g} um, "
+                                           f"expected {sides[0]:g} and {sides[1]:g}")
+        label = "_".join(f"{side:g}".replace(".", "p") for side in sides)
+        figures[f"pm1_{label}_deg"] = margin1
+        figures[f"pm2_{label}_deg"] = margin2
+        figures[f"fc_{label}_hz"] = cutoff(f"bank_sweep_{pair}.txt")
+    for name, value in figures.items():
+        say(name, value)
+
+
 BENCHES = {"headroom": headroom, "reach": reach, "gain": gain, "offset": offset, "noise": noise, "thd": thd,
            "power": power, "function": function, "rectified": rectified, "stability": stability,
            "psrr": psrr, "step": step, "spread": spread,
-           "spread_temperature": spread_temperature, "startup": startup}
+           "spread_temperature": spread_temperature, "startup": startup, "q": q,
+           "ports": ports, "bank_sweep": bank_sweep}
 
 
 def main(argv):

@@ -496,3 +496,75 @@ vcasp from 0.30 to 0.20 V, and the settings by one coarse code. The vkeep, vdump
 lines are shared by both halves of the OTA, so the string's own mismatch should not reach the
 offset; which of the three raised it was not isolated. The stretch row of 1.5 mV was missed
 before and stays missed.
+
+A coupled second-order loop that lost its margin
+------------------------------------------------
+
+The second-order version was first planned as a coupled biquad: core 1 integrating
+vin − vout onto C1 and core 2 following v1 onto C2. Core 2's own loop then crosses at ω0/Q
+for any ratio of Gm and C, twice ω0 at Q = 0.5, where the core's mirror poles take about
+45 degrees at ff_hot. Runs of that version on the extracted core, which are not kept, gave
+phase margins of 42, 49, 42 and 33 deg at tt, ss_cold, ss_hot and ff_hot and Q up to 1.55 at
+the highest code. artle2 is instead two ARTLE sections in cascade. Each core's loop is an
+ARTLE loop that crosses near its own pole, and the cascade's Q, √(τ1·τ2)/(τ1 + τ2), cannot
+exceed 0.5 whatever the corner, mismatch or capacitor ratio. The planted fault
+``tests/faults/artle2_coupled_loop.patch`` puts the coupled loop back, and the Q bench
+catches it.
+
+Bank sizes between the top cutoff and the margin
+------------------------------------------------
+
+Each section's small load sets both the cascade's highest cutoff at ss_cold and each loop's
+margin at ff_hot, and bank 1 is nearly all MIM, which moves about ±12 % with the capacitor
+corner while the ADC's 2 pF on bank 2 does not. A first cut with three fixed units of
+28.72 um on bank 1 and three of 20 um on bank 2 gave margins of 57.8 and 54.9 deg at ff_hot
+(``signoff sim`` of the stability bench on a copy, not kept). Three units under the 30 um
+side cannot carry the 5.9 pF that section 1 needs, so bank 1 has a fourth fixed unit.
+The sweep of the two sides (``make sizing``, ``runs/sizing/summary.txt``) gave:
+
+=================  ====================  =====================
+Sides, bank 1/2    Margins at ff_hot     Cascade −3 dB, ss_cold
+=================  ====================  =====================
+26 / 24.5 um       60.0 / 61.0 deg       12.22 kHz
+27 / 25.2 um       61.9 / 61.9 deg       11.24 kHz
+27.2 / 26 um       62.2 / 62.8 deg       10.75 kHz
+27.4 / 25.7 um     62.5 / 62.5 deg       10.76 kHz
+27.6 / 25.4 um     62.9 / 62.1 deg       10.76 kHz
+28 / 26 um         63.5 / 62.8 deg       10.30 kHz
+=================  ====================  =====================
+
+27.4 and 25.7 um meet both design targets (62 deg, 10.3 kHz) with the two margins equal.
+The port runs of the same record give each section's whole small load: 6.36 and 6.09 pF at
+tt, 7.11 and 6.58 pF at ss_cold, 5.64 and 5.62 pF at ff_hot, with core 2's input at 0.20 to
+0.23 pF and each core's output at 0.04 pF.
+
+False operating point of the coarse tree at 70 C
+------------------------------------------------
+
+With artle's settings copied for a first run, artle2's spread bench read the 50 Hz setting
+(coarse 30, fine 26, large load) at 1882 Hz at 70 C against 32.6 Hz at 27 C, at tt. Its
+operating point held nodes of the coarse DAC's selection tree at 8.9 V and swapped vkeep
+and vdump. Nodes of resistors and pass gates fed from 1.8 V cannot sit at 8.9 V, so this is
+a false solution of the simulator, and it follows the convergence path: the same netlist run
+by hand found the true point without the HSPICE compatibility mode that ``signoff`` sets,
+and with that mode found other false points at other gmin values (up to 176 V); those runs
+are not kept. Every artle2 deck now checks, after
+each .op, that v1 − vin and vout − v1 lie within 50 mV and that every inner node of the two
+DACs and the string bias lies between −0.1 and 2.0 V, and stops otherwise; the tests are
+written so that a missing or NaN value stops too. The checks are added by
+``tools/decks.py``, which writes artle2's decks into ``build/decks/artle2``. With artle2's
+own settings (coarse 32, fine 30) the spread bench meets its rows at tt. artle's decks do not
+carry these checks.
+
+Q read at −90 degrees at the small load
+---------------------------------------
+
+The Q rows read the gain at the frequency where the phase reaches −90 degrees, over the DC
+gain. At the large load this reads 0.506 and 0.511 at the 1 Hz and 50 Hz settings at tt;
+at the 1 kHz setting, on the small load, it reads 0.601 (``signoff sim
+signoff/artle2.toml q --corner tt``). There the kept current is larger, and the poles of the
+kept-current path add phase that two real poles would not have: the phase passes −180
+degrees within a decade above the cutoff. That lag moves the −90 degree point down and raises
+the reading, while the magnitude barely changes. At the highest code the same lag makes each
+section a second-order loop of its own, so Q is not judged there; peak_top holds the
+peaking instead.

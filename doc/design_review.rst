@@ -6,7 +6,9 @@ meets every binding row at the locked corners, was reviewed again. Findings R1 t
 from the first review, each with a failing case worked by hand from the kit's model files,
 R12 to R14 from the second, R17 from the review of the drawn core's plan, R15, R16
 and R18 from the review of the model's plan, and R20 to R23 from the review of the plan to
-hold each code's cutoff over the supply and temperature range. The table
+hold each code's cutoff over the supply and temperature range; R26, R27, R30 and R34 come
+from the review of the second-order version, whose rows ``signoff run signoff/artle2.toml``
+makes at the same corners. The table
 gives the fix that the netlists carry, or the reason for none, and the test or run that
 covers it. A run named here is recorded under ``runs/`` or is a row of ``signoff run
 signoff/artle.toml``, which CI makes at the four locked corners (tt, ss_cold, ss_hot,
@@ -322,3 +324,46 @@ Findings
      - The power bench prints the string's current (replica and gap source): 103.6 nA at
        tt, with 2.60 uW for the filter at its worst code (``make``,
        ``runs/typical/results_tt.csv``).
+   * - R26
+     - high
+     - In a coupled biquad (core 1 integrating vin − vout onto C1, core 2 following v1 onto
+       C2), core 2's own loop crosses at ω0/Q, twice ω0 at Q = 0.5, where the core's mirror
+       poles take about 45 degrees at ff_hot; runs of that version, not kept, gave 33 deg at
+       ff_hot and Q up to 1.55 at the highest code.
+     - artle2 is two ARTLE sections in cascade (``spice/artle2.spice``): each core's loop
+       is an ARTLE loop, and Q = √(τ1·τ2)/(τ1 + τ2) cannot exceed 0.5 (design notes, A
+       coupled second-order loop that lost its margin).
+     - artle2's stability bench breaks each core's loop in turn and prints the smaller
+       margin: 62.5 to 74.7 deg over the four corners, the least at ff_hot. The planted fault
+       ``tests/faults/artle2_coupled_loop.patch`` feeds core 1 from vout and fails q_50hz;
+       both rows and the fault run in ``signoff run signoff/artle2.toml``.
+   * - R27
+     - high
+     - At DC vout = vin + Vos1 + Vos2, so the cascade's offset σ is √2 times a core's.
+     - Not fixed here: a core with less offset for both filters is the next stage of work.
+       artle2's offset rows stand in ``signoff/pending`` with their figures.
+     - The offset bench of artle2, 30 samples at tt: 3.20 and 3.29 mV at the 1 Hz and 1 kHz
+       settings against the specification's 3 mV (``signoff run signoff/artle2.toml``). No
+       budget by device group has been recorded yet.
+   * - R30
+     - high
+     - At the highest code each section's excess phase makes it a second-order loop, so the
+       gain at the cascade's −90 degree frequency reads near 0.9 although the response
+       barely peaks.
+     - Q is judged at the three settings only (q_1hz, q_50hz, q_1khz, 0.45 to 0.75), and the
+       highest cutoff by its peaking (peak_top, at most 0.5 dB) and each loop's margin.
+     - artle2's Q bench at the four corners: q 0.505 to 0.507 at 1 Hz, 0.509 to 0.513 at
+       50 Hz, 0.584 to 0.622 at 1 kHz, and at most 0.087 dB of peaking at the highest cutoff
+       (``signoff run signoff/artle2.toml``). The planted fault
+       ``tests/faults/artle2_middle_bank_only.patch`` leaves bank 2 on its small load and
+       fails q_1hz.
+   * - R34
+     - low
+     - Section 1 is nearly all MIM and section 2 carries the ADC's 2 pF, which is not MIM,
+       so the two sections' loads are equal at tt only.
+     - Each bank sized from port runs and a sweep of both sides at ss_cold and ff_hot: bank 1
+       four units of 27.4 um, bank 2 three units of 25.7 um (design notes, Bank sizes
+       between the top cutoff and the margin).
+     - ``make sizing`` (``runs/sizing/summary.txt``): sections of 7.11 and 6.58 pF at
+       ss_cold and 5.64 and 5.62 pF at ff_hot; in the sign-off, the cascade −3 dB is
+       10.76 kHz at ss_cold and the smaller margin 62.5 deg at ff_hot.

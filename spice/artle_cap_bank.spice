@@ -1,6 +1,6 @@
 * ARTLE capacitor bank
 
-.subckt artle_cap_bank vdd vss top csel
+.subckt artle_cap_bank vdd vss top csel fixed_side=28.72 switched_side=28.72
 
 * Select complement
 Xinv_p csel_n csel vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static select, long to cut hot leakage
@@ -18,39 +18,39 @@ Xside_p mid csel_n side vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.12
 * Middle node pull-up
 Xkeep mid csel vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, sits at Vsg = 0 on the output when on
 
-* Fixed 5 pF, three units of 1.667 pF
-XCfixed0 top vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 $ 5 pF over 3 units, under the 30 um limit
-XCfixed1 top vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 $ 5 pF over 3 units, under the 30 um limit
-XCfixed2 top vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 $ 5 pF over 3 units, under the 30 um limit
+* Fixed part, three units; 28.72 um gives 1.667 pF a unit and 5 pF in all
+XCfixed0 top vss sky130_fd_pr__cap_mim_m3_1 w={fixed_side} l={fixed_side} $ under the 30 um limit
+XCfixed1 top vss sky130_fd_pr__cap_mim_m3_1 w={fixed_side} l={fixed_side} $ under the 30 um limit
+XCfixed2 top vss sky130_fd_pr__cap_mim_m3_1 w={fixed_side} l={fixed_side} $ under the 30 um limit
 
-* Switched 45 pF, twenty-seven units
-XCswitched0 side vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 $ same unit as the fixed part
-XCswitched1 side vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 $ same unit as the fixed part
-XCswitched2 side vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 $ same unit as the fixed part
-XCswitched3 side vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 $ same unit as the fixed part
-XCswitched4 side vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 $ same unit as the fixed part
-XCswitched5 side vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 $ same unit as the fixed part
-XCswitched6 side vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 $ same unit as the fixed part
-XCswitched7 side vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 $ same unit as the fixed part
-XCswitched8 side vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 $ same unit as the fixed part
-XCswitched9 side vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 $ same unit as the fixed part
-XCswitched10 side vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 $ same unit as the fixed part
-XCswitched11 side vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 $ same unit as the fixed part
-XCswitched12 side vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 $ same unit as the fixed part
-XCswitched13 side vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 $ same unit as the fixed part
-XCswitched14 side vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 $ same unit as the fixed part
-XCswitched15 side vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 $ same unit as the fixed part
-XCswitched16 side vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 $ same unit as the fixed part
-XCswitched17 side vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 $ same unit as the fixed part
-XCswitched18 side vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 $ same unit as the fixed part
-XCswitched19 side vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 $ same unit as the fixed part
-XCswitched20 side vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 $ same unit as the fixed part
-XCswitched21 side vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 $ same unit as the fixed part
-XCswitched22 side vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 $ same unit as the fixed part
-XCswitched23 side vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 $ same unit as the fixed part
-XCswitched24 side vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 $ same unit as the fixed part
-XCswitched25 side vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 $ same unit as the fixed part
-XCswitched26 side vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 $ same unit as the fixed part
+* Switched part, twenty-seven units; 28.72 um gives 45 pF in all
+XCswitched0 side vss sky130_fd_pr__cap_mim_m3_1 w={switched_side} l={switched_side} $ same side as every switched unit
+XCswitched1 side vss sky130_fd_pr__cap_mim_m3_1 w={switched_side} l={switched_side} $ same side as every switched unit
+XCswitched2 side vss sky130_fd_pr__cap_mim_m3_1 w={switched_side} l={switched_side} $ same side as every switched unit
+XCswitched3 side vss sky130_fd_pr__cap_mim_m3_1 w={switched_side} l={switched_side} $ same side as every switched unit
+XCswitched4 side vss sky130_fd_pr__cap_mim_m3_1 w={switched_side} l={switched_side} $ same side as every switched unit
+XCswitched5 side vss sky130_fd_pr__cap_mim_m3_1 w={switched_side} l={switched_side} $ same side as every switched unit
+XCswitched6 side vss sky130_fd_pr__cap_mim_m3_1 w={switched_side} l={switched_side} $ same side as every switched unit
+XCswitched7 side vss sky130_fd_pr__cap_mim_m3_1 w={switched_side} l={switched_side} $ same side as every switched unit
+XCswitched8 side vss sky130_fd_pr__cap_mim_m3_1 w={switched_side} l={switched_side} $ same side as every switched unit
+XCswitched9 side vss sky130_fd_pr__cap_mim_m3_1 w={switched_side} l={switched_side} $ same side as every switched unit
+XCswitched10 side vss sky130_fd_pr__cap_mim_m3_1 w={switched_side} l={switched_side} $ same side as every switched unit
+XCswitched11 side vss sky130_fd_pr__cap_mim_m3_1 w={switched_side} l={switched_side} $ same side as every switched unit
+XCswitched12 side vss sky130_fd_pr__cap_mim_m3_1 w={switched_side} l={switched_side} $ same side as every switched unit
+XCswitched13 side vss sky130_fd_pr__cap_mim_m3_1 w={switched_side} l={switched_side} $ same side as every switched unit
+XCswitched14 side vss sky130_fd_pr__cap_mim_m3_1 w={switched_side} l={switched_side} $ same side as every switched unit
+XCswitched15 side vss sky130_fd_pr__cap_mim_m3_1 w={switched_side} l={switched_side} $ same side as every switched unit
+XCswitched16 side vss sky130_fd_pr__cap_mim_m3_1 w={switched_side} l={switched_side} $ same side as every switched unit
+XCswitched17 side vss sky130_fd_pr__cap_mim_m3_1 w={switched_side} l={switched_side} $ same side as every switched unit
+XCswitched18 side vss sky130_fd_pr__cap_mim_m3_1 w={switched_side} l={switched_side} $ same side as every switched unit
+XCswitched19 side vss sky130_fd_pr__cap_mim_m3_1 w={switched_side} l={switched_side} $ same side as every switched unit
+XCswitched20 side vss sky130_fd_pr__cap_mim_m3_1 w={switched_side} l={switched_side} $ same side as every switched unit
+XCswitched21 side vss sky130_fd_pr__cap_mim_m3_1 w={switched_side} l={switched_side} $ same side as every switched unit
+XCswitched22 side vss sky130_fd_pr__cap_mim_m3_1 w={switched_side} l={switched_side} $ same side as every switched unit
+XCswitched23 side vss sky130_fd_pr__cap_mim_m3_1 w={switched_side} l={switched_side} $ same side as every switched unit
+XCswitched24 side vss sky130_fd_pr__cap_mim_m3_1 w={switched_side} l={switched_side} $ same side as every switched unit
+XCswitched25 side vss sky130_fd_pr__cap_mim_m3_1 w={switched_side} l={switched_side} $ same side as every switched unit
+XCswitched26 side vss sky130_fd_pr__cap_mim_m3_1 w={switched_side} l={switched_side} $ same side as every switched unit
 
 * Wire load
 Cwire_top top vss 20f $ about 200 um of met2 to the OTA output

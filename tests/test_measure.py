@@ -211,6 +211,112 @@ def test_gain_db_rejects_outside_sweep(at_hz):
         measure.gain_db(freq, first_order(freq, 3.7), at_hz)
 
 
+
+# quadrature_gain and peaking_db
+
+def complex_second_order(freq, natural, quality):
+    ratio = freq / natural
+    return 1.0 / (1.0 - ratio ** 2 + 1j * ratio / quality)
+
+
+def complex_poles(freq, *corners):
+    response = np.ones_like(freq, dtype=complex)
+    for corner in corners:
+        response = response / (1.0 + 1j * freq / corner)
+    return response
+
+
+def test_quadrature_gain_of_two_equal_poles():
+    freq = log_grid(0.005, 10.0, 20)
+    response = complex_poles(freq, 1.3, 1.3)
+    value = measure.quadrature_gain(freq, response.real, response.imag)
+    print(f"two equal poles read {value:.6f}")
+    assert value == pytest.approx(0.5, rel=1e-3)
+
+
+@pytest.mark.parametrize("quality", [1 / math.sqrt(2), 1.0])
+@pytest.mark.parametrize("shift", [0.0, 0.013, 0.025, 0.041])
+def test_quadrature_gain_reads_the_q_of_a_biquad(quality, shift):
+    # Shifted grids put the natural frequency anywhere between two points
+    freq = log_grid(0.005, 10.0, 20) * 10 ** shift
+    response = complex_second_order(freq, 1.0, quality)
+    value = measure.quadrature_gain(freq, response.real, response.imag)
+    print(f"Q = {quality:.4f}, grid shifted {shift} decade: reads {value:.5f}")
+    assert value == pytest.approx(quality, rel=0.01)
+
+
+def test_quadrature_gain_is_over_the_dc_gain():
+    freq = log_grid(0.05, 1e5, 20)
+    response = 0.93 * complex_second_order(freq, 2500.0, 0.6)
+    value = measure.quadrature_gain(freq, response.real, response.imag)
+    assert value == pytest.approx(0.6, rel=0.01)
+
+
+def test_peaking_db_of_a_q_of_one():
+    freq = log_grid(0.005, 10.0, 20) * 10 ** 0.017
+    value = measure.peaking_db(freq, np.abs(complex_second_order(freq, 1.0, 1.0)))
+    exact = -10 * math.log10(0.75)
+    print(f"Q = 1 peaks by {value:.4f} dB, exactly {exact:.4f} dB")
+    assert value == pytest.approx(exact, abs=0.02)
+
+
+@pytest.mark.parametrize("response", ["poles", "butterworth"])
+def test_peaking_db_is_zero_without_a_peak(response):
+    freq = log_grid(0.005, 10.0, 20)
+    if response == "poles":
+        magnitude = np.abs(complex_poles(freq, 1.0, 1.0))
+    else:
+        magnitude = np.abs(complex_second_order(freq, 1.0, 1 / math.sqrt(2)))
+    value = measure.peaking_db(freq, magnitude)
+    print(f"{response} peaking {value:.2e} dB")
+    assert 0.0 <= value < 1e-3
+
+
+def test_quadrature_gain_rejects_a_first_order_response():
+    freq = log_grid(0.005, 1e4, 20)
+    response = complex_poles(freq, 1.0)
+    with pytest.raises(MeasurementError, match="never reaches -90 degrees") as error:
+        measure.quadrature_gain(freq, response.real, response.imag)
+    print("rejected:", error.value)
+
+
+@pytest.mark.parametrize("function", ["quadrature_gain", "peaking_db"])
+def test_dc_gain_must_be_flat_over_the_first_decade(function):
+    # The sweep starts at a tenth of the natural frequency, where the gain already falls
+    freq = log_grid(0.1, 10.0, 20)
+    response = complex_poles(freq, 1.0, 1.0)
+    with pytest.raises(MeasurementError, match="over the first decade .* is not at DC") as error:
+        if function == "quadrature_gain":
+            measure.quadrature_gain(freq, response.real, response.imag)
+        else:
+            measure.peaking_db(freq, np.abs(response))
+    print("rejected:", error.value)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("short", "less than the decade"),
+    ("inverted", "not a non-inverting low-pass"),
+    ("length", "points but"),
+    ("nan", "NaN"),
+])
+def test_quadrature_gain_rejects(case, message):
+    freq = log_grid(0.005, 10.0, 20)
+    response = complex_second_order(freq, 1.0, 0.6)
+    real, imag = response.real, response.imag
+    if case == "short":
+        freq, real, imag = freq[:15], real[:15], imag[:15]
+    elif case == "inverted":
+        real, imag = -real, -imag
+    elif case == "length":
+        imag = imag[:-1]
+    elif case == "nan":
+        real = real.copy()
+        real[4] = math.nan
+    with pytest.raises(MeasurementError, match=message) as error:
+        measure.quadrature_gain(freq, real, imag)
+    print(f"{case}: {error.value}")
+
+
 # thd
 
 def test_thd_known_harmonics():
@@ -901,3 +1007,50 @@ def test_post_spread_temperature_reads_every_point(tmp_path):
     result = run_post(tmp_path, "spread_temperature")
     assert result.returncode != 0
     assert "spread_1.8v_40c.txt" in result.stderr
+
+
+# q bench post-processing
+
+Q_RUNS = {"1hz": (0.005, 10.0, 1.5, 0.52), "50hz": (0.25, 500.0, 75.0, 0.55),
+          "1khz": (5.0, 1e4, 1500.0, 0.58), "top": (100.0, 1e6, 30e3, 1.0)}
+
+
+def q_folder(path):
+    for setting, (start, stop, natural, quality) in Q_RUNS.items():
+        freq = log_grid(start, stop, 20)
+        response = complex_second_order(freq, natural, quality)
+        write_wrdata(path / f"q_{setting}.txt", np.column_stack([freq, response.real, response.imag]))
+    return path
+
+
+def test_post_q_reads_each_setting(tmp_path):
+    result = run_post(q_folder(tmp_path), "q")
+    assert result.returncode == 0, result.stderr
+    figures = {name: float(value) for name, value in
+               (line.split(" = ") for line in result.stdout.splitlines() if " = " in line)}
+    print(figures)
+    assert list(figures) == ["q_1hz", "q_50hz", "q_1khz", "peak_top_db",
+                             "fc_1hz_hz", "fc_50hz_hz", "fc_1khz_hz", "fc_top_hz"]
+    for setting in ("1hz", "50hz", "1khz"):
+        assert figures[f"q_{setting}"] == pytest.approx(Q_RUNS[setting][3], rel=0.01)
+    assert figures["peak_top_db"] == pytest.approx(-10 * math.log10(0.75), abs=0.02)
+    assert figures["fc_top_hz"] == pytest.approx(30e3 * math.sqrt((1 + math.sqrt(5)) / 2), rel=0.01)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing run", "q_1khz.txt: no such file"),
+    ("magnitude only", "q_50hz.txt:1: 2 columns, expected 3"),
+    ("first order", "never reaches -90 degrees"),
+])
+def test_post_q_rejects(tmp_path, case, message):
+    folder = q_folder(tmp_path)
+    if case == "missing run":
+        (folder / "q_1khz.txt").unlink()
+    elif case == "magnitude only":
+        freq = log_grid(0.25, 500.0, 20)
+        write_wrdata(folder / "q_50hz.txt", np.column_stack([freq, first_order(freq, 50.0)]))
+    elif case == "first order":
+        freq = log_grid(0.005, 10.0, 20)
+        response = complex_poles(freq, 1.0)
+        write_wrdata(folder / "q_1hz.txt", np.column_stack([freq, response.real, response.imag]))
+    assert_rejected(run_post(folder, "q"), message, " = ")

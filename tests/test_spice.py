@@ -1,5 +1,7 @@
 """ARTLE corner and header tests."""
 
+import pathlib
+
 import pytest
 
 from artle import spice
@@ -115,3 +117,48 @@ def test_missing_or_broken_configuration_raises(tmp_path):
         spice.corners(config(tmp_path, "[[corner]\n"))
     with pytest.raises(SimulationError, match="includes itself"):
         spice.corners(config(tmp_path, f'include = "{tmp_path / "loop.toml"}"\n', "loop.toml"))
+
+
+# Netlists of each design
+
+ARTLE_INSTANCE = "Xfilter vdd 0 vin vout ibias c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 sel artle"
+LEAVES = ["artle_ota", "artle_bias", "artle_string_bias", "artle_coarse_dac", "artle_fine_dac",
+          "artle_cap_bank"]
+
+
+def included(text):
+    return [line.split()[1] for line in text.splitlines() if line.startswith(".include ")]
+
+
+def test_artle_netlist_is_unchanged():
+    assert spice.filter_lines(3, 7, 1) == [
+        "Vsupply vdd 0 {vdd}",
+        "Vsource source 0 dc 0.4",
+        "Xfixture vdd 0 source vin vout ibias artle_fixture",
+        "Xcodes vdd 0 c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 sel artle_codes coarse=3 fine=7 select=1",
+        ARTLE_INSTANCE,
+    ]
+    assert spice.filter_lines(3, 7, 1, design="artle") == spice.filter_lines(3, 7, 1)
+    assert included(spice.top_includes()) == [
+        *[str(spice.ROOT / "spice" / f"{cell}.spice") for cell in LEAVES + ["artle"]],
+        str(spice.FIXTURE)]
+    assert spice.top_includes("artle") == spice.top_includes() == \
+        spice.cell_includes() + f".include {spice.FIXTURE}\n"
+
+
+def test_artle2_netlist_takes_its_top_and_the_same_leaves():
+    lines = spice.filter_lines(3, 7, 1, design="artle2")
+    print("artle2 instance:", lines[-1])
+    assert lines[:-1] == spice.filter_lines(3, 7, 1)[:-1]
+    assert lines[-1] == ARTLE_INSTANCE + "2"
+    assert included(spice.top_includes("artle2")) == [
+        *[str(spice.ROOT / "spice" / f"{cell}.spice") for cell in LEAVES + ["artle2"]],
+        str(spice.FIXTURE)]
+    assert all(pathlib.Path(path).is_file() for path in included(spice.top_includes("artle2")))
+
+
+def test_unknown_design_raises():
+    with pytest.raises(SimulationError, match="unknown design"):
+        spice.top_includes("artle3")
+    with pytest.raises(SimulationError, match="unknown design"):
+        spice.filter_lines(0, 0, 0, design="artle3")

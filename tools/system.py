@@ -16,19 +16,25 @@ sys.path.insert(0, str(ROOT))
 from artle import results  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
-UNITS = {"_db": "dB", "_mv": "mV", "_ms": "ms", "_hz": "Hz", "_pct": "%"}
+UNITS = {"_db": "dB", "_mv": "mV", "_ms": "ms", "_hz": "Hz", "_pct": "%", "_pf": "pF", "_deg": "deg"}
 
 # Configuration, build folder and record folder of each set of runs
 RUNS = {
     "system": ("benches/system.toml", "build/system", "runs/system"),
     "spread": ("benches/spread.toml", "build/spread", "runs/spread"),
+    "sizing": ("benches/sizing.toml", "build/sizing", "runs/sizing"),
 }
 
 # Benches of the sign-off configuration that a set of runs records too
 INHERITED = {"spread": ["spread"]}
 
+# What each set of runs sets the filter to, where it is not the settings
+CONDITIONS = {"sizing": "artle2 at coarse 63, fine 31, select 0 at every corner, OTA cores extracted from their layout"}
+
 # Figures that every run must print, by bench
 SETTINGS = ("1hz", "50hz", "1khz")
+PORT_FREQUENCIES = ("1khz", "10khz")
+BANK_SIDES = ("26_24p5", "27_25p2", "27p2_26", "27p4_25p7", "27p6_25p4", "28_26")
 FIGURES = {
     "psrr": [f"psrr_{setting}_{point}_db" for setting in SETTINGS for point in ("dc", "50hz", "1khz")],
     "step": [name for setting in SETTINGS for name in
@@ -40,6 +46,11 @@ FIGURES = {
               + ["spread_vdd_pct", "spread_temp_pct"],
     "spread_temperature": [f"fc_1hz_{supply}v_{temperature}c_hz" for supply in ("1p7", "1p8", "1p9")
                            for temperature in (0, 10, 20, 27, 40, 50, 60, 70)],
+    "ports": [f"c_{part}_{frequency}_pf"
+              for part in ("out", "in2", "bank1", "bank2", "section1", "section2", "v1", "vout")
+              for frequency in PORT_FREQUENCIES],
+    "bank_sweep": [f"{name}_{sides}_{unit}" for sides in BANK_SIDES
+                   for name, unit in (("pm1", "deg"), ("pm2", "deg"), ("fc", "hz"))],
 }
 
 ABOUT = {
@@ -52,6 +63,12 @@ ABOUT = {
               "at the corner's process and passives, and its deviation from the 1.8 V, 27 C value",
     "spread_temperature": "the 1 Hz setting's cutoff from 0 to 70 C at 1.7, 1.8 and 1.9 V, at the corner's process "
                           "and passives",
+    "ports": "capacitance Im(I)/(2 pi f V) at 1 and 10 kHz of either core's output with its inputs held, core 2's "
+             "input in unity feedback onto bank 2 and the ADC, each bank's fixed part; section 1 = bank 1 + output + "
+             "core 2's input + 16 fF wire, section 2 = bank 2 + output + 2 pF ADC + 16 fF wire; v1 and vout, the "
+             "same loads measured in place on artle2_core",
+    "bank_sweep": "each core's loop margin, broken in turn, and the cascade's -3 dB from 100 Hz, for bank sides "
+                  "(bank 1 on v1, bank 2 on vout, in um) 26/24.5, 27/25.2, 27.2/26, 27.4/25.7, 27.6/25.4 and 28/26",
 }
 
 
@@ -112,7 +129,8 @@ def records(kind, names, values, seconds, wall, workers):
     output = ROOT / RUNS[kind][2]
     output.mkdir(parents=True, exist_ok=True)
     lines = [f"{generated(kind)} at {', '.join(CORNERS)}, {workers} runs at a time",
-             "settings from benches/settings.spice at every corner, OTA core extracted from its layout"]
+             CONDITIONS.get(kind, "settings from benches/settings.spice at every corner, "
+                                  "OTA core extracted from its layout")]
     lines += [f"{bench}: {ABOUT[bench]}" for bench in names] + [""]
     table = [f"{generated(kind)} at {', '.join(CORNERS)}", "figure,corner,value,unit"]
     for bench in names:
@@ -131,8 +149,8 @@ def records(kind, names, values, seconds, wall, workers):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Run the system or spread benches at every locked corner "
-                                                 "and record them.")
+    parser = argparse.ArgumentParser(description="Run the system, spread or sizing benches at every locked "
+                                                 "corner and record them.")
     parser.add_argument("--runs", choices=RUNS, default="system", help="which set of benches")
     parser.add_argument("--workers", type=int, default=4, help="runs at once, one core each")
     arguments = parser.parse_args(argv)

@@ -22,6 +22,39 @@ The datasheet, `doc/datasheet.md`, gives the pins, operating conditions and elec
 characteristics over the corners, the typical curves, the tuning procedure and what was not
 verified. Its tables are written from the same records as the tables below.
 
+## artle2, the second-order version
+
+artle2 (`spice/artle2.spice`) is two ARTLE sections in cascade for the lock-in's quadrature
+channel, with the pins of artle in the same order, so you can swap one for the other. Core 1
+follows vin onto bank 1 at the middle node v1; core 2 follows v1 onto bank 2 and the ADC's
+2 pF. One bias, one string bias and one pair of DACs drive both cores, and csel switches
+both banks. The cascade's Q, √(τ1·τ2)/(τ1 + τ2), cannot exceed 0.5, and its −3 dB point is
+0.644 times a section's cutoff at equal time constants.
+
+```
+ vin --> inp +--------+ v1                   inp +--------+
+    +--> inn | core 1 |--+-------+-------------->| core 2 |--+--+--> vout
+    |        +--------+  |       |          +--> inn        |  |  |
+    +--------------------+      C1          |    +--------+  |  C2 + 2 pF ADC
+                            (bank 1)        +----------------+  (bank 2)
+```
+
+| Part | Size | Why |
+|---|---|---|
+| bank 1, fixed | four MIM units of 27.4 um, 6.1 pF at tt | section 1's whole small load, 6.4 pF, holds 62.5 deg of margin at ff_hot |
+| bank 2, fixed | three MIM units of 25.7 um, 4.0 pF at tt | with the ADC's 2 pF, 6.1 pF, the same margin; cascade −3 dB 10.8 kHz at ss_cold |
+| each bank, switched | 27 units of 28.72 um, 45 pF | about 52 pF a section at the large load |
+
+`signoff/artle2.toml` holds artle2 to every row of the specification at the four corners on
+the extracted cores, and adds its own rows: Q at the three settings (0.45 to 0.75), the
+peaking at the highest cutoff (at most 0.5 dB) and the ripple at ten times the 1 Hz setting
+(at least 30 dB at tt). Its decks are artle's with artle2's top and settings, written by
+`tools/decks.py` into `build/decks/artle2` at `make build`, plus its own stability and Q
+benches; every one of them stops after any .op that leaves a section more than 50 mV from
+its input or a DAC node outside the supply. Its settings come from its own code map
+(`runs/codemap/artle2/`, `benches/settings_artle2.spice`). What artle2 does not meet yet, or
+does not have yet (its model and tuning), stands in `signoff/pending`.
+
 ## Block diagram
 
 ```
@@ -546,6 +579,10 @@ Their figures hold for the string that ran from vdd to vss.
 | `make gmid` | gm/ID tables of nfet_01v8 and pfet_01v8 | `runs/gmid/` |
 | `make codemap` | cutoff over every coarse code at fine 0, 15 and 31, and every fine code at coarse 0, 21, 42 and 63, both loads, tt (about 17 min on 7 cores) | `runs/codemap/` |
 | `make settings` | the three settings from the code map | `benches/settings.spice` |
+| `make codemap-artle2` | artle2's cascade −3 dB over the same points as `make codemap`, tt, each point stopped if its .op leaves a section more than 50 mV from its input (about 26 min on 3 cores) | `runs/codemap/artle2/` |
+| `make settings-artle2` | artle2's three settings from its code map | `benches/settings_artle2.spice` |
+| `make sizing` | artle2's port capacitances and the bank-side sweep, four corners (about 5 min on 2 cores) | `runs/sizing/` |
+| `make decks` | artle2's decks from artle's shared benches and its own, each with its operating point checks | `build/decks/artle2/` |
 | `make fine-range` | every fine code at coarse 21 at ss_cold and ff_hot | `runs/codemap/` |
 | `make corners` | every bench at ss_cold, ss_hot and ff_hot, one corner after another (24 to 27 min a corner on 2 cores when the three ran side by side as `tools/results.py` for the present runs/corners; not timed as one make call) | `runs/corners/` |
 | `make crossings` | chosen benches, a headroom bench and the fine range at the four crossings (about 24 min on 8 cores for the present runs/crossings, whose summary gives each crossing's bench and fine-range times) | `runs/crossings/` |
@@ -594,6 +631,6 @@ applies to a copy, and each must fail its check. In `signoff/artle.toml`, four c
 each fail a row: swapped coarse DAC outputs (fc_min_50p), a degeneration cut to D = 1.4
 (function_rectified), a fine string fed by one current unit instead of two, rebuilt by
 `make dacs`, which moves the model's own fine range (model_fine_range), and the coarse string
-hung from vdd to vss again, rebuilt by `make dacs` (spread_vdd). In `signoff/artle_ota.toml`, a layout fault (a finger of the input
+hung from vdd to vss again, rebuilt by `make dacs` (spread_vdd). In `signoff/artle2.toml`, two faults each fail a Q row: core 1 fed back from vout, which makes the coupled loop (q_50hz), and csel reaching bank 1 only (q_1hz). In `signoff/artle_ota.toml`, a layout fault (a finger of the input
 pair wired to the other side, rebuilt by `make gds`) fails LVS. The specification's
 planted logic fault does not apply to ARTLE, because ARTLE has no logic.
