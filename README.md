@@ -560,8 +560,8 @@ Both commands run in the same order in CI (`.ci/run`), with an empty home and th
 | the benches within it (`build/results/tt/bench_times_tt.csv`) | 1310 s |
 | the model bench within it, on one core | 696 s |
 | the offset bench within it, on 3 cores | 428 s |
-| the benches of `make` within the last CI run, 8 workers on 8 cores (`runs/timing/ci_run.txt`) | 679 s |
-| the whole CI run, both commands (`runs/timing/ci_run.txt`) | 1816 s (30 min) |
+| the benches of `make` within the last CI run, 8 workers on 8 cores (`runs/timing/ci_run.txt`) | 376 s |
+| the whole CI run, both commands, with artle and artle2 (`runs/timing/ci_run.txt`) | 1563 s (26 min) |
 
 Other runs shared the machine's 8 cores during that run. The model bench starts after the
 offset bench and the short benches, so it sets the wall time. Each bench's log and
