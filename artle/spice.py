@@ -2,6 +2,7 @@
 
 import os
 import pathlib
+import re
 import subprocess
 import tomllib
 
@@ -17,6 +18,13 @@ LEAF_CELLS = ["artle_ota", "artle_bias", "artle_string_bias", "artle_coarse_dac"
               "artle_cap_bank"]
 CELLS = LEAF_CELLS + ["artle"]
 DESIGNS = ("artle", "artle2")
+
+# artle2's operating point checks: how far each section may sit from its input, and the range
+# of every inner node of the blocks whose strings can land on a false point
+SPLIT_LIMIT_V = 0.05
+STRING_BLOCKS = [("xcoarse", "artle_coarse_dac"), ("xfine", "artle_fine_dac"), ("xstring", "artle_string_bias")]
+RAIL_LOW_V = -0.1
+RAIL_HIGH_V = 2.0
 
 
 class SimulationError(RuntimeError):
@@ -175,3 +183,65 @@ def run(deck_text, folder, name="run", timeout=1800):
         if lowered.startswith("error") or "fatal" in lowered or "singular matrix" in lowered:
             raise SimulationError(f"ngspice reported '{line.strip()}' on {deck}")
     return text
+
+
+def inner_nodes(cell):
+    """Return the nodes of spice/CELL.spice that are not its ports, in the order met."""
+    path = ROOT / "spice" / f"{cell}.spice"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SimulationError(f"{path}: cannot be read ({error})") from error
+    header = re.search(rf"^\.subckt {cell} (.*)$", text, re.M)
+    if not header:
+        raise SimulationError(f"{path}: no .subckt {cell} line")
+    ports = {word for word in header.group(1).split() if "=" not in word}
+    found = []
+    for line in text.splitlines():
+        if not line or line[0] not in "XRC":
+            continue
+        words = [word for word in line.split("$")[0].split() if "=" not in word]
+        for node in words[1:-1]:
+            if node not in ports and node not in found:
+                found.append(node)
+    if not found:
+        raise SimulationError(f"{path}: no inner nodes found")
+    return found
+
+
+def string_nodes_line(core):
+    """The control line that lists every checked block's inner nodes under the core's path."""
+    nodes = [f"{core}{instance}.{node}" for instance, cell in STRING_BLOCKS for node in inner_nodes(cell)]
+    return "set string_nodes = ( " + " ".join(nodes) + " )"
+
+
+def operating_point_check(middle, indent="", label=""):
+    """Lines that follow an op and stop the run on a dead or false operating point.
+
+    They need string_nodes_line() earlier in the control block. A coupled version met a dead
+    point at coarse 36, fine 31, whose output sat at a rail and read -240 dB at 1 mHz; artle2
+    met a false one at 70 C, where the coarse DAC's tree held nodes at 9 V and swapped vkeep
+    and vdump. Each test passes the good case and stops in its else branch, so a missing or NaN
+    value stops too, which a plain 'if split > 0.05' lets pass.
+    """
+    centre = (RAIL_LOW_V + RAIL_HIGH_V) / 2
+    half = (RAIL_HIGH_V - RAIL_LOW_V) / 2
+    lines = [f"let split_middle = abs(v({middle}) - v(vin))",
+             f"let split_output = abs(v(vout) - v({middle}))"]
+    for vector, what in (("split_middle", "v1 - vin"), ("split_output", "vout - v1")):
+        lines += [f"if {vector} <= {SPLIT_LIMIT_V:g}",
+                  "else",
+                  f"  echo \"stop: {label}{what} is $&{vector} V after .op, "
+                  f"outside {SPLIT_LIMIT_V * 1000:g} mV\"",
+                  "  quit 1",
+                  "end"]
+    lines += ["foreach node $string_nodes",
+              "  let level = v($node)",
+              f"  if abs(level - {centre:g}) <= {half:g}",
+              "  else",
+              f"    echo \"stop: {label}$node is at $&level V after .op, "
+              f"outside {RAIL_LOW_V:g} to {RAIL_HIGH_V:g} V\"",
+              "    quit 1",
+              "  end",
+              "end"]
+    return [indent + line for line in lines]

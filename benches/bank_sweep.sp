@@ -33,11 +33,13 @@ foreach pair 1 2 3 4 5 6
   op
   let split_middle = abs(v(v1) - v(vin))
   let split_output = abs(v(vout) - v(v1))
-  if split_middle > 0.05
+  if split_middle <= 0.05
+  else
     echo "stop: v1 - vin is $&split_middle V after .op, outside 50 mV"
     quit 1
   end
-  if split_output > 0.05
+  if split_output <= 0.05
+  else
     echo "stop: vout - v1 is $&split_output V after .op, outside 50 mV"
     quit 1
   end

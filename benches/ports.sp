@@ -92,11 +92,13 @@ op
 let split_input = abs(v(follower) - v(core_input))
 let split_place = abs(v(place_follower) - v(place_middle))
 echo "ports: core 2 alone follows 0.4 V within $&split_input V, in place within $&split_place V"
-if split_input > 0.05
+if split_input <= 0.05
+else
   echo "stop: core 2's output is $&split_input V from its input after .op, outside 50 mV"
   quit 1
 end
-if split_place > 0.05
+if split_place <= 0.05
+else
   echo "stop: vout - v1 in place is $&split_place V after .op, outside 50 mV"
   quit 1
 end

@@ -125,30 +125,42 @@ def test_artle2_deck_checks_both_sections_before_each_point():
             "let split_output = abs(v(vout) - v(xfilter.v1))",
             "if split_middle <= 0.05",
             "else",
-            f'  echo "stop: point {name}: v(xfilter.v1) - v(vin) is $&split_middle V after op, '
-            'outside 50 mV"',
+            f'  echo "stop: point {name}: v1 - vin is $&split_middle V after .op, outside 50 mV"',
             "  quit 1",
             "end",
             "if split_output <= 0.05",
             "else",
-            f'  echo "stop: point {name}: v(vout) - v(xfilter.v1) is $&split_output V after op, '
-            'outside 50 mV"',
+            f'  echo "stop: point {name}: vout - v1 is $&split_output V after .op, outside 50 mV"',
             "  quit 1",
+            "end",
+            "foreach node $string_nodes",
+            "  let level = v($node)",
+            "  if abs(level - 0.95) <= 1.05",
+            "  else",
+            f'    echo "stop: point {name}: $node is at $&level V after .op, outside -0.1 to 2 V"',
+            "    quit 1",
+            "  end",
             "end",
         ]
         assert block.index("op") > max([index for index, line in enumerate(block)
                                         if line in ("reset", f"* Point {name}")])
     assert lines.count("op") == len(points)
     assert lines.count("  quit 1") == 2 * len(points)
+    assert lines.count("    quit 1") == len(points)
+
+    # The node list comes once, before the first point
+    listed = [index for index, line in enumerate(lines) if line.startswith("set string_nodes = (")]
+    assert len(listed) == 1 and listed[0] < lines.index(f"* Point {codemap.point_name(points[0])}")
+    assert "xfilter.xcore.xcoarse.dump1_0" in lines[listed[0]].split()
 
 
 def test_artle2_deck_differs_from_artle_only_in_top_and_checks():
     points = [(1, 0, 0), (0, 63, 31)]
     artle = codemap.deck(points).splitlines()
     artle2 = codemap.deck(points, design="artle2").splitlines()
-    checks = [line for point in points
-              for line in codemap.split_check(codemap.DESIGNS["artle2"], codemap.point_name(point))]
-    kept = [line for line in artle2 if line not in checks]
+    checks = {line for point in points for line in
+              ["op", *spice.operating_point_check("xfilter.v1", label=f"point {codemap.point_name(point)}: ")]}
+    kept = [line for line in artle2 if line not in checks and not line.startswith("set string_nodes = (")]
     assert [line.replace("artle2", "artle").replace("ARTLE2", "ARTLE") for line in kept] == artle
 
 

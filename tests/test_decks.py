@@ -56,7 +56,7 @@ def test_own_deck_checks(name):
 
 
 def test_inner_nodes_leave_ports_out():
-    nodes = decks.inner_nodes("artle_coarse_dac")
+    nodes = decks.spice.inner_nodes("artle_coarse_dac")
     assert "vkeep" not in nodes and "vdd" not in nodes
     assert len(nodes) == len(set(nodes)) > 100
 

@@ -7,8 +7,11 @@ import re
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from artle import spice  # noqa: E402
+
 BENCHES = ROOT / "benches"
-SPICE = ROOT / "spice"
 OUTPUT = ROOT / "build" / "decks" / "artle2"
 
 # Benches whose deck differs from artle's only in the top level and the settings
@@ -18,67 +21,9 @@ SHARED = ["reach", "gain", "offset", "thd", "noise", "power", "function", "recti
 # artle2's own benches: source deck, and the paths of the middle node and the core from the deck
 OWN = {"stability": ("stability_cascade", "v1", "xcore."), "q": ("q", "xfilter.v1", "xfilter.xcore.")}
 
-# Blocks whose inner nodes are checked after every .op
-STRING_BLOCKS = [("xcoarse", "artle_coarse_dac"), ("xfine", "artle_fine_dac"), ("xstring", "artle_string_bias")]
-RAIL_LOW_V = -0.1
-RAIL_HIGH_V = 2.0
-
-# A dead or false operating point must never become a figure. The coupled version met one at
-# coarse 36, fine 31, where its output sat at a rail and read -240 dB at 1 mHz; artle2 met one at
-# 70 C, where the coarse DAC's tree held nodes at 9 to 176 V and swapped vkeep and vdump. Each test
-# is written so that a missing or NaN value stops too, which a plain 'if split > 0.05' lets pass.
-CHECK = """\
-{indent}let split_middle = abs(v({middle}) - v(vin))
-{indent}let split_output = abs(v(vout) - v({middle}))
-{indent}if split_middle <= 0.05
-{indent}else
-{indent}  echo "stop: v1 - vin is $&split_middle V after .op, outside 50 mV"
-{indent}  quit 1
-{indent}end
-{indent}if split_output <= 0.05
-{indent}else
-{indent}  echo "stop: vout - v1 is $&split_output V after .op, outside 50 mV"
-{indent}  quit 1
-{indent}end
-{indent}foreach node $string_nodes
-{indent}  let level = v($node)
-{indent}  if abs(level - {centre}) <= {half}
-{indent}  else
-{indent}    echo "stop: $node is at $&level V after .op, outside {low} to {high} V"
-{indent}    quit 1
-{indent}  end
-{indent}end
-"""
-
 
 class DeckError(ValueError):
     """A source deck or netlist that does not have the lines the translation expects."""
-
-
-def inner_nodes(cell):
-    """Return the nodes of spice/CELL.spice that are not its ports, in the order met."""
-    path = SPICE / f"{cell}.spice"
-    text = path.read_text()
-    header = re.search(rf"^\.subckt {cell} (.*)$", text, re.M)
-    if not header:
-        raise DeckError(f"{path}: no .subckt {cell} line")
-    ports = {word for word in header.group(1).split() if "=" not in word}
-    found = []
-    for line in text.splitlines():
-        if not line or line[0] not in "XRC":
-            continue
-        words = [word for word in line.split("$")[0].split() if "=" not in word]
-        for node in words[1:-1]:
-            if node not in ports and node not in found:
-                found.append(node)
-    if not found:
-        raise DeckError(f"{path}: no inner nodes found")
-    return found
-
-
-def string_nodes(core):
-    """The probe list of every checked block's inner nodes under the core's path."""
-    return [f"{core}{instance}.{node}" for instance, cell in STRING_BLOCKS for node in inner_nodes(cell)]
 
 
 def add_checks(lines, middle, core):
@@ -86,19 +31,14 @@ def add_checks(lines, middle, core):
     output = []
     count = 0
     controls = 0
-    centre = (RAIL_LOW_V + RAIL_HIGH_V) / 2
-    half = (RAIL_HIGH_V - RAIL_LOW_V) / 2
     for line in lines:
         output.append(line)
         stripped = line.strip()
         if stripped == ".control":
-            output.append("set string_nodes = ( " + " ".join(string_nodes(core)) + " )")
+            output.append(spice.string_nodes_line(core))
             controls += 1
         if stripped == "op":
-            indent = re.match(r"\s*", line).group(0)
-            output.extend(CHECK.format(indent=indent, middle=middle, centre=f"{centre:g}",
-                                       half=f"{half:g}", low=f"{RAIL_LOW_V:g}",
-                                       high=f"{RAIL_HIGH_V:g}").splitlines())
+            output.extend(spice.operating_point_check(middle, re.match(r"\s*", line).group(0)))
             count += 1
     if controls != 1:
         raise DeckError(f"expected one .control line, found {controls}")
@@ -171,7 +111,7 @@ def main(argv=None):
             path = arguments.output / f"{name}.sp"
             path.write_text(text)
             print(f"wrote {path} with {checks} operating point checks")
-    except (OSError, DeckError) as error:
+    except (OSError, DeckError, spice.SimulationError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

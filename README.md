@@ -39,6 +39,9 @@ both banks. The cascade's Q, √(τ1·τ2)/(τ1 + τ2), cannot exceed 0.5, and i
                             (bank 1)        +----------------+  (bank 2)
 ```
 
+The sizes below come from the port runs and the sweep of both banks' sides at the four
+corners (`make sizing`, `runs/sizing/summary.txt`).
+
 | Part | Size | Why |
 |---|---|---|
 | bank 1, fixed | four MIM units of 27.4 um, 6.1 pF at tt | section 1's whole small load, 6.4 pF, holds 62.5 deg of margin at ff_hot |
@@ -579,7 +582,7 @@ Their figures hold for the string that ran from vdd to vss.
 | `make gmid` | gm/ID tables of nfet_01v8 and pfet_01v8 | `runs/gmid/` |
 | `make codemap` | cutoff over every coarse code at fine 0, 15 and 31, and every fine code at coarse 0, 21, 42 and 63, both loads, tt (about 17 min on 7 cores) | `runs/codemap/` |
 | `make settings` | the three settings from the code map | `benches/settings.spice` |
-| `make codemap-artle2` | artle2's cascade −3 dB over the same points as `make codemap`, tt, each point stopped if its .op leaves a section more than 50 mV from its input (about 26 min on 3 cores) | `runs/codemap/artle2/` |
+| `make codemap-artle2` | artle2's cascade −3 dB over the same points as `make codemap`, tt, each point stopped if its .op leaves a section more than 50 mV from its input or a DAC node outside −0.1 to 2.0 V; the recorded map was made before the node check, with the 50 mV check alone (about 26 min on 3 cores) | `runs/codemap/artle2/` |
 | `make settings-artle2` | artle2's three settings from its code map | `benches/settings_artle2.spice` |
 | `make sizing` | artle2's port capacitances and the bank-side sweep, four corners (about 5 min on 2 cores) | `runs/sizing/` |
 | `make decks` | artle2's decks from artle's shared benches and its own, each with its operating point checks | `build/decks/artle2/` |
