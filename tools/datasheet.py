@@ -144,9 +144,10 @@ CHARACTERISTICS = [
      TRANSISTORS),
     ("Input for 1 % THD", "50 Hz setting, fin = fc/5, about 0.4 V", "results", "thd_50hz", 1, "Vpp", "thd_50hz",
      TRANSISTORS),
-    ("Input-referred noise", "10 mHz to 10 kHz, 50 Hz setting", "results", "noise_50hz", 1, "uVrms", "noise_50hz",
-     TRANSISTORS),
-    ("Dynamic range", "1 % THD rms over noise, 50 Hz setting", "results", "dr_50hz", 1, "dB", "dr_50hz", TRANSISTORS),
+    ("Input-referred noise", "integrated output noise over the passband gain, 10 mHz to 10 kHz, 50 Hz setting",
+     "results", "noise_50hz", 1, "uVrms", "noise_50hz", TRANSISTORS),
+    ("Dynamic range", "1 % THD rms over the integrated output noise over the passband gain, 50 Hz setting",
+     "results", "dr_50hz", 1, "dB", "dr_50hz", TRANSISTORS),
     ("Supply power", "worst code", "results", "power", 1, "uW", "power", TRANSISTORS),
     ("Ripple attenuation", "1 Hz setting, 100 mVpp at 10 Hz on 0.45 V", "results", "function_tt", 1, "dB",
      "function_tt", TRANSISTORS),
@@ -193,8 +194,8 @@ SPREAD_ROWS += [
 SPREAD_RUN = "`make spread` (runs/spread/spread.csv)"
 
 MODEL_ROWS = [
-    ("Model cutoff against the transistors", "35 code triples, both loads, worst", "bench", "fc_err_pct", 1, "%",
-     "model_fc", "model and transistors"),
+    ("Model cutoff against the transistors", "35 code triples, both loads, worst, the benches' mirror reference",
+     "bench", "fc_err_pct", 1, "%", "model_fc", "model and transistors"),
     ("Largest step between adjacent cutoffs", "tuning routine, 1 Hz to 10 kHz", "bench", "step_pct", 1, "%",
      "tuning_step", MODEL),
     ("Cutoff error at the routine's codes", "ten targets, 1 Hz to 10 kHz, worst", "bench", "tune_err_pct", 1, "%",

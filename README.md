@@ -125,7 +125,7 @@ these runs says "extracted core".
 | Offset sigma, 1 Hz setting (offset_1hz) | at most 3 mV | 2.48 mV | 2.72 mV | 2.62 mV | 2.28 mV |
 | Offset sigma, 1 kHz setting (offset_1khz) | at most 3 mV | 2.52 mV | 2.79 mV | 2.62 mV | 2.26 mV |
 | 1 % THD input, 50 Hz setting (thd_50hz) | at least 0.4 Vpp | 0.72 Vpp | 0.72 Vpp | 0.69 Vpp | 0.70 Vpp |
-| Noise, 10 mHz to 10 kHz, 50 Hz setting (noise_50hz) | at most 200 uVrms | 33.7 uVrms | 34.2 uVrms | 36.1 uVrms | 34.6 uVrms |
+| Integrated output noise over the passband gain, 10 mHz to 10 kHz, 50 Hz setting (noise_50hz) | at most 200 uVrms | 33.7 uVrms | 34.2 uVrms | 36.1 uVrms | 34.6 uVrms |
 | Supply power, worst code (power) | at most 10 uW | 2.60 uW | 2.37 uW | 2.44 uW | 2.89 uW |
 | Ripple attenuation at 10 Hz, 1 Hz setting (function_tt) | at least 17 dB | 20.2 dB | 19.0 dB | 19.6 dB | 20.2 dB |
 | DC error after power-up, 1 Hz setting (function) | within ±5 mV | −0.11 mV | −0.10 mV | −0.75 mV | −0.89 mV |
@@ -134,7 +134,7 @@ these runs says "extracted core".
 | Cutoff change over 1.7 to 1.9 V, three settings (spread_vdd) | at most 10 % | 0.89 % | 0.96 % | 0.96 % | 0.93 % |
 | Cutoff change over 0 to 70 C, three settings (spread_temp) | at most 20 % | 7.29 % | 7.79 % | 7.79 % | 7.84 % |
 | String bias start-up, points outside 5 % (startup) | at most 0 | 0 | 0 | 0 | 0 |
-| Dynamic range, 50 Hz setting (dr_50hz, stretch) | at least 70 dB | 77.5 dB | 77.5 dB | 76.6 dB | 77.1 dB |
+| Dynamic range, 1 % THD rms over the same noise figure, 50 Hz setting (dr_50hz, stretch) | at least 70 dB | 77.5 dB | 77.5 dB | 76.6 dB | 77.1 dB |
 | Offset sigma, both settings (stretch) | at most 1.5 mV | missed, 2.52 mV | | | |
 
 The specification states offset, power and the ripple attenuation at tt alone, and
@@ -152,8 +152,9 @@ the margin from 64.3 deg to 67.4 deg on the string that ran from vdd to vss, at 
 
 The model's agreement with the transistors (model_fc, at most 5 % over the sweep) is 1.97 %
 at tt, 1.73 % at ss_cold, 2.37 % at ss_hot and 3.31 % at ff_hot (`make model-record`,
-`runs/model/bench_CORNER.txt`). Behavioural model and Tuning below say how that figure and
-the project's rows on the model and the tuning routine are made.
+`runs/model/bench_CORNER.txt`), with the benches' mirror reference on ibias. Behavioural
+model and Tuning below say how that figure and the project's rows on the model and the
+tuning routine are made.
 
 ### Crossings
 
@@ -172,7 +173,7 @@ every crossing. The ripple row is judged at tt alone, as above; its figures here
 | Lowest cutoff, 50 pF (at most 1 Hz) | 0.084 Hz | 0.151 Hz | 0.216 Hz | 0.070 Hz |
 | Highest cutoff, 5 pF (at least 10 kHz) | 13.8 kHz | 26.4 kHz | 24.2 kHz | 15.3 kHz |
 | 1 % THD input, 50 Hz setting (at least 0.4 Vpp) | 0.72 Vpp | 0.70 Vpp | 0.73 Vpp | 0.69 Vpp |
-| Noise, 50 Hz setting (at most 200 uVrms) | 34.2 uVrms | 34.5 uVrms | 31.5 uVrms | 37.2 uVrms |
+| Integrated output noise over the passband gain, 50 Hz setting (at most 200 uVrms) | 34.2 uVrms | 34.5 uVrms | 31.5 uVrms | 37.2 uVrms |
 | Loop phase margin (at least 60 deg) | 76.9 deg | 66.2 deg | 68.8 deg | 75.3 deg |
 | DC error after power-up, 1 Hz setting (within ±5 mV) | −0.10 mV | −1.04 mV | −0.09 mV | −1.01 mV |
 | DC error, rectified ripple (within ±5 mV) | 1.23 mV | 0.64 mV | 2.27 mV | −0.19 mV |
@@ -300,7 +301,11 @@ through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` at each corner, fits, writes th
 then simulates the compiled model and the whole filter on transistors, with the OTA core
 extracted, at 35 code triples: both loads, coarse codes from 0 to 63 at fine 31 and 0, fine
 codes across coarse 21, 42 and 63, and the top 5 pF codes 58, 60, 62 and 63. Each cutoff
-comes from an `.ac` run in the bench fixture. The bench prints the worst error over the
+comes from an `.ac` run in the bench fixture. The block runs and the 35 triples draw ibias
+through the fixture's reference, an NMOS mirror (W 2 um, L 8 um) fed by an ideal 50 nA
+source, whose output current rises with the pin's voltage, so it draws slightly more than
+50 nA at the fast, hot corner. The figures below hold for that reference; with exactly 50 nA
+drawn from ibias, the model agrees less closely. The bench prints the worst error over the
 triples as fc_err_pct and exits non-zero if a simulation or a fit fails. It also runs the
 compiled model over all 4096 triples and the transistors at the triples that the tuning
 routine picks (see Tuning). The short bench model_budget (`benches/model.py --budget`) makes
