@@ -146,7 +146,7 @@ CHARACTERISTICS = [
      TRANSISTORS),
     ("Input-referred noise", "integrated output noise over the passband gain, 10 mHz to 10 kHz, 50 Hz setting",
      "results", "noise_50hz", 1, "uVrms", "noise_50hz", TRANSISTORS),
-    ("Dynamic range", "1 % THD rms over the integrated output noise over the passband gain, 50 Hz setting",
+    ("Dynamic range", "1 % THD rms divided by the integrated output noise over the passband gain, 50 Hz setting",
      "results", "dr_50hz", 1, "dB", "dr_50hz", TRANSISTORS),
     ("Supply power", "worst code", "results", "power", 1, "uW", "power", TRANSISTORS),
     ("Ripple attenuation", "1 Hz setting, 100 mVpp at 10 Hz on 0.45 V", "results", "function_tt", 1, "dB",

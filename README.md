@@ -134,7 +134,7 @@ these runs says "extracted core".
 | Cutoff change over 1.7 to 1.9 V, three settings (spread_vdd) | at most 10 % | 0.89 % | 0.96 % | 0.96 % | 0.93 % |
 | Cutoff change over 0 to 70 C, three settings (spread_temp) | at most 20 % | 7.29 % | 7.79 % | 7.79 % | 7.84 % |
 | String bias start-up, points outside 5 % (startup) | at most 0 | 0 | 0 | 0 | 0 |
-| Dynamic range, 1 % THD rms over the same noise figure, 50 Hz setting (dr_50hz, stretch) | at least 70 dB | 77.5 dB | 77.5 dB | 76.6 dB | 77.1 dB |
+| Dynamic range, 1 % THD rms divided by the same noise figure, 50 Hz setting (dr_50hz, stretch) | at least 70 dB | 77.5 dB | 77.5 dB | 76.6 dB | 77.1 dB |
 | Offset sigma, both settings (stretch) | at most 1.5 mV | missed, 2.52 mV | | | |
 
 The specification states offset, power and the ripple attenuation at tt alone, and

@@ -31,7 +31,7 @@ that needs a programmable bandwidth from below 1 Hz to the audio range.
 - 34 to 37 uVrms of noise from 10 mHz to 10 kHz at the 50 Hz setting, as integrated output
   noise over the passband gain
 - 0.69 to 0.72 Vpp input for 1 % THD at the 50 Hz setting, and 77 to 78 dB of dynamic range
-  over that noise figure
+  against that noise figure
 - 2.5 mV offset sigma untrimmed at tt
 - No logic and no clock: codes are static pins
 - A Verilog-A model fitted at each corner and a tuning routine that picks the codes for a
@@ -151,7 +151,7 @@ they differ from those records.
 | Output offset, sigma | 1 kHz setting, 30 mismatch samples | 2.26 | 2.52 | 2.79 | mV | at most 3 mV at tt | transistors, extracted core |
 | Input for 1 % THD | 50 Hz setting, fin = fc/5, about 0.4 V | 0.688 | 0.718 | 0.722 | Vpp | at least 0.4 Vpp | transistors, extracted core |
 | Input-referred noise | integrated output noise over the passband gain, 10 mHz to 10 kHz, 50 Hz setting | 33.7 | 33.7 | 36.1 | uVrms | at most 200 uVrms | transistors, extracted core |
-| Dynamic range | 1 % THD rms over the integrated output noise over the passband gain, 50 Hz setting | 76.6 | 77.5 | 77.5 | dB | at least 70 dB (stretch) | transistors, extracted core |
+| Dynamic range | 1 % THD rms divided by the integrated output noise over the passband gain, 50 Hz setting | 76.6 | 77.5 | 77.5 | dB | at least 70 dB (stretch) | transistors, extracted core |
 | Supply power | worst code | 2.37 | 2.60 | 2.89 | uW | at most 10 uW at tt | transistors, extracted core |
 | Ripple attenuation | 1 Hz setting, 100 mVpp at 10 Hz on 0.45 V | 19.0 | 20.2 | 20.2 | dB | at least 17 dB at tt | transistors, extracted core |
 | DC error after power-up | 1 Hz setting, vout − vin means | −0.885 | −0.113 | −0.0984 | mV | within ±5 mV | transistors, extracted core |
